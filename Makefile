@@ -1,0 +1,44 @@
+# Matrim build and checks
+
+CELLS := power bias erramp core ladder corestart
+NETLISTS := $(CELLS:%=build/%.spice)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= /usr/bin/python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists main test pytest signoff pending ladder clean
+
+all: main
+
+netlists: $(NETLISTS)
+
+# Netlist each leaf; xschem can exit 0 without writing, so check the file
+build/%.spice: xschem/%.sch
+	@mkdir -p build $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build $< > build/$*.xschem.log 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/$*.xschem.log; exit 1; }
+
+# Regenerate the ladder schematic from its script
+ladder:
+	$(PYTHON) xschem/ladder_sch.py
+
+main: netlists
+	signoff sim signoff/matrim.toml main --corner tt | grep -E '^(vref_v|idd_ua) ='
+
+pytest: netlists
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: pytest signoff pending
+
+clean:
+	rm -rf build

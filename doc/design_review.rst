@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had only the
+specification, the locked limits, the plan and the tool notes. Each worked
+concrete cases through it by hand from the kit's model files and ran no
+simulation. The table keeps each fault that they showed, its severity, the fix
+now in the design, and the bench, test or run that covers it. A case of the
+second review, read from the plan and the specification alone, is the last
+row. Coverage marked *pending* is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Every code step is PTAT, so at -40 C the trim range shrinks to about
+       48 mV each way and at 105 C the steps reach 5.3 mV. No ladder that
+       sets the PTAT gain passes the trim rows at both ends of the
+       temperature range.
+     - blocks four rows
+     - The trim is applied at 27 C only, and the four trim rows hold the
+       ladder at 27 C at every process corner. The ladder is graded for equal
+       steps of about 4.3 mV at 27 C.
+     - ``trimsweep`` at tt, ss_cold and ff_hot, each at 27 C
+   * - 2
+     - With VREF at 0 V the input pair is off and M7 sinks 4 uA, so a small
+       start-up current into VREF parks it near 10 mV. The zero state is also
+       a DC solution that a plain operating point can land in.
+     - blocks start-up and every function row
+     - ``corestart`` raises START, which pulls the first-stage output low
+       through a 1 uA limit, so M6 charges VREF through the Miller loop.
+       Operating-point benches start from ``benches/nodeset.inc`` and print
+       nothing unless the core runs.
+     - ``ramp`` and ``wake`` at every corner, started-state check in every
+       bench
+   * - 3
+     - A start-up released at VA = 0.3 V cycles, because the pair has no gain
+       below about 0.63 V at ss_cold. A 1 uA kick takes 3 us to get there,
+       and a short PD pulse leaves the start-up disarmed.
+     - blocks wake-up
+     - START is released on current: a comparator holds it high until VA
+       exceeds the VBE of a small PNP biased at the current density of Q1 at
+       about a quarter of its current. The comparator runs whenever VDDI is
+       up, so it re-arms on every PD release, and PD pulls VREF to 0 V.
+     - ``wake`` at every corner; the 30 ns PD pulse at ss_cold and wake on
+       mismatch samples are *pending*
+   * - 4
+     - The kit's PNP with a purely PTAT current has its zero-TC output near
+       1.225 V, so trimmed to 1.2 V the box is 11 to 14 mV before any trim
+       residual.
+     - blocks tempco
+     - Shunts RP1 and RP2 from VA and from Q2's emitter make the PNP currents
+       super-PTAT and move the zero-TC output to 1.2 V.
+     - ``tempco`` at every corner; the model's silicon estimate is *pending*
+   * - 5
+     - At ss_cold the tap sits at 0.83 V with VDDI at 1.59 V, so a standard
+       NMOS switch is in weak inversion and a PMOS one is off. The tree
+       reaches hundreds of kilohms, a pole near 0.5 MHz in the negative path
+       only, and the margin falls to about 23 deg.
+     - blocks phase margin
+     - The switch tree is nfet_01v8_lvt only, sized for at most 100 kohm at
+       ss_cold.
+     - ``loop`` at every corner, codes 0, 16 and 31
+   * - 6
+     - A PMOS nulling device cannot be turned on, because its channel sits at
+       the first-stage output (0.45 V at ss_cold). Cc is then open and the
+       margin is under 10 deg.
+     - blocks phase margin
+     - MZ is an nfet_01v8_lvt whose gate comes from a replica stack: a PMOS
+       diode copy of M6 at its current density, then an lvt diode copy of MZ.
+     - ``loop`` at every corner
+   * - 7
+     - Nulling moves the margin only from about 79 to 86 deg, so a fault that
+       shorts MZ passes. The plan's RZ formula ignored C1.
+     - planted fault not caught
+     - The nulling fault opens MZ (gate at its off rail), which leaves Cc
+       disconnected. RZ = (Cc + C1)(Cc + C2)/(Cc^2 gm6).
+     - *pending*: the ``[[fault]]`` on phase_margin
+   * - 8
+     - At ss_cold a gm1 of 38 uS with 1.13 pF leaves 33 dB of loop gain at
+       10 kHz, so PSRR is 33 to 34 dB against 30 dB.
+     - costs margin
+     - Tail at 6 uA and a longer input pair for more first-stage gain.
+     - ``psrr`` at every corner
+   * - 9
+     - Wake settling at ss_cold is 5.6 time constants of 0.33 to 0.37 us,
+       longer than the 1.5 us budgeted.
+     - costs margin
+     - Tail at 6 uA; settling budgeted at ss_cold.
+     - ``wake`` at ss_cold
+   * - 10
+     - A dead core passes wake (the band is 0.1 % of a 10 mV final value),
+       psrr and noise.
+     - hides failures
+     - The wake measurement counts only a final VREF between 1.15 and 1.25 V,
+       every bench checks the started state and prints nothing otherwise, and
+       the settling measurement is tested with a stuck waveform.
+     - ``tests/test_measure_settling.py``; started-state check in every bench
+   * - 11
+     - If each trim run simulated the model's blocks again, the trim row alone
+       would be about 450 simulations.
+     - costs CI time
+     - The trim uses the resistor values of the netlists, and each trim run is
+       two operating points.
+     - CI time in the README
+   * - 12
+     - PNP flicker noise alone gives about 0.8 uV/rtHz at VREF, so with an
+       80 nV/rtHz amplifier the stretch row misses.
+     - stretch row only
+     - The amplifier is held to about 40 nV/rtHz.
+     - ``noise`` at tt
+   * - 13
+     - The plan put G at 10 for code 16, which would give about 1.25 V, and
+       65 to 105 ohm ladder units would be mostly heads.
+     - cosmetic
+     - G is about 9 at code 16, and the ladder is kilohm units across RS.
+     - ``main`` (function_typical)
+   * - 14
+     - The trim prediction leaves out how VBE1 and dVBE move with the code:
+       a part 40 mV off centre lands 4 to 7 mV off after trim.
+     - blocks the trim row for parts far from centre
+     - The trim solves the core equations at every code, with VBE1 and dVBE
+       as functions of the branch currents through RA and the shunts.
+     - ``tests/test_trim.py`` (parts at about +40 and -41 mV); ``trim`` at
+       every corner

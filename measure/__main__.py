@@ -1,0 +1,19 @@
+"""Measurement command line."""
+
+import sys
+
+from . import loop, settling, tempco
+
+COMMANDS = {"tempco": tempco.main, "settling": settling.main, "loop": loop.main}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in COMMANDS:
+        print("usage: python3 -m measure {tempco,settling,loop} RECORD ...", file=sys.stderr)
+        return 2
+    return COMMANDS[argv[0]](argv[1:])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

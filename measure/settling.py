@@ -1,0 +1,80 @@
+"""Wake-up time after PD falls."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from . import MeasureError, cli, wrdata
+
+FINAL_RANGE_V = (1.15, 1.25)
+BAND = 1e-3
+SETTLED_SHARE = 0.1
+
+
+def falling_edge(time, signal):
+    """Time of the first fall of signal through half its high level."""
+    half = 0.5 * signal.max()
+    if half <= 0:
+        raise MeasureError("PD never goes high")
+    for index in range(1, signal.size):
+        if signal[index - 1] >= half > signal[index]:
+            share = (signal[index - 1] - half) / (signal[index - 1] - signal[index])
+            return time[index - 1] + share * (time[index] - time[index - 1])
+    raise MeasureError("PD has no falling edge")
+
+
+def wake_time(time, vref, pd):
+    """Seconds from the PD fall to the last exit of VREF from a 0.1 % band."""
+    time, vref, pd = (np.asarray(item, dtype=float) for item in (time, vref, pd))
+    if not (time.shape == vref.shape == pd.shape) or time.size < 3:
+        raise MeasureError("time, VREF and PD need the same length, at least 3 points")
+    if not all(np.all(np.isfinite(item)) for item in (time, vref, pd)):
+        raise MeasureError("waveform contains NaN or infinite values")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not rise steadily")
+
+    start = falling_edge(time, pd)
+
+    # check the end value first to keep a dead or stuck core from giving a figure
+    final = vref[-1]
+    low, high = FINAL_RANGE_V
+    if not low <= final <= high:
+        raise MeasureError(f"VREF ends at {final:.4f} V, outside {low} to {high} V")
+
+    # find the last sample outside the band after the edge
+    band = BAND * final
+    after = np.flatnonzero(time >= start)
+    outside = after[np.abs(vref[after] - final) > band]
+    if outside.size == 0:
+        raise MeasureError("VREF never leaves the band after PD falls; no wake-up in the record")
+    last = outside[-1]
+    if last == time.size - 1:
+        raise MeasureError("VREF is outside the band at the end of the record")
+
+    # interpolate the exit
+    edge = final + band if vref[last] > final else final - band
+    share = (vref[last] - edge) / (vref[last] - vref[last + 1])
+    exit_time = time[last] + share * (time[last + 1] - time[last])
+
+    if time[-1] - exit_time < SETTLED_SHARE * (time[-1] - start):
+        raise MeasureError("VREF is not settled: in band for less than the last 10 % of the record")
+    return float(exit_time - start)
+
+
+def measure(argv):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m measure settling",
+        description="Wake-up time from 'wrdata FILE v(vref) v(pd)' of a transient run.")
+    parser.add_argument("record", help="wrdata file: time, VREF and PD on one time base")
+    arguments = parser.parse_args(argv)
+    time, (vref, pd) = wrdata.read(arguments.record, 2, minimum_rows=3)
+    return [("t_wake_us", wake_time(time, vref, pd) * 1e6)]
+
+
+def main(argv=None):
+    return cli.run("settling", measure, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,148 @@
+"""Wake-up time measurement tests."""
+
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.settling import wake_time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+STEP = 1e-9
+TIME = np.arange(0.0, 30e-6 + STEP / 2, STEP)
+EDGE_START, EDGE_END = 1.000e-6, 1.010e-6
+START = 1.005e-6
+DELAY = 2e-6
+TAU = 1e-6
+
+
+def pd_falling(time=TIME):
+    return np.interp(time, [0.0, EDGE_START, EDGE_END, 1.0], [1.8, 1.8, 0.0, 0.0])
+
+
+def vref_exponential(time=TIME, final=1.2):
+    return np.where(time > DELAY, final * (1.0 - np.exp(-(time - DELAY) / TAU)), 0.0)
+
+
+def write_record(path, time, vref, pd, pd_time=None):
+    pd_time = time if pd_time is None else pd_time
+    rows = zip(time, vref, pd_time, pd)
+    path.write_text("".join(f" {a:.12e} {b:.12e} {c:.12e} {d:.12e}\n" for a, b, c, d in rows))
+    return path
+
+
+def run_settling(path):
+    return subprocess.run([sys.executable, "-m", "measure", "settling", str(path)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_exponential_known_answer():
+    expected = DELAY + TAU * np.log(1000.0) - START
+    result = wake_time(TIME, vref_exponential(), pd_falling())
+    print(f"exponential: {result * 1e6:.4f} us, expected {expected * 1e6:.4f} us")
+    assert result == pytest.approx(expected, abs=2e-9)
+
+
+def test_ringing_exit_from_above():
+    # ring so that the last exit comes from above the band
+    envelope = np.exp(-(TIME - DELAY) / TAU)
+    vref = np.where(TIME > DELAY, 1.2 * (1.0 - envelope * np.cos(2e6 * np.pi * (TIME - DELAY))), 0.0)
+
+    # find the reference exit on a fine grid
+    fine = np.arange(DELAY, 30e-6, 1e-11)
+    fine_vref = 1.2 * (1.0 - np.exp(-(fine - DELAY) / TAU) * np.cos(2e6 * np.pi * (fine - DELAY)))
+    final = vref[-1]
+    outside = np.flatnonzero(np.abs(fine_vref - final) > 1e-3 * final)
+    expected = fine[outside[-1]] - START
+    assert fine_vref[outside[-1]] > final
+
+    result = wake_time(TIME, vref, pd_falling())
+    print(f"ringing: {result * 1e6:.4f} us, expected {expected * 1e6:.4f} us")
+    assert result == pytest.approx(expected, abs=2e-9)
+
+
+def test_falling_edge_taken_not_rising():
+    pd = np.interp(TIME, [0.0, 0.4e-6, 0.41e-6, EDGE_START, EDGE_END, 1.0], [0.0, 0.0, 1.8, 1.8, 0.0, 0.0])
+    expected = DELAY + TAU * np.log(1000.0) - START
+    assert wake_time(TIME, vref_exponential(), pd) == pytest.approx(expected, abs=2e-9)
+
+
+def test_command_prints_wake_time(tmp_path):
+    path = write_record(tmp_path / "wake.txt", TIME[::10], vref_exponential(TIME[::10]), pd_falling(TIME[::10]))
+    result = run_settling(path)
+    assert result.returncode == 0, result.stderr
+    name, value = result.stdout.strip().split(" = ")
+    assert name == "t_wake_us"
+    assert float(value) == pytest.approx((DELAY + TAU * np.log(1000.0) - START) * 1e6, abs=0.02)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("stuck_core", "VREF ends at"),
+    ("pd_never_falls", "no falling edge"),
+    ("pd_only_rises", "no falling edge"),
+    ("pd_low_throughout", "never goes high"),
+    ("final_high", "VREF ends at"),
+    ("final_low", "VREF ends at"),
+    ("still_moving", "not settled"),
+    ("short_record", "not settled"),
+    ("already_settled", "never leaves the band"),
+])
+def test_bad_waveform_fails(tmp_path, case, message):
+    vref, pd = vref_exponential(), pd_falling()
+    if case == "stuck_core":
+        vref = np.zeros_like(TIME)
+    elif case == "pd_never_falls":
+        pd = np.full_like(TIME, 1.8)
+    elif case == "pd_only_rises":
+        pd = 1.8 - pd
+    elif case == "pd_low_throughout":
+        pd = np.zeros_like(TIME)
+    elif case == "final_high":
+        vref = vref_exponential(final=1.3)
+    elif case == "final_low":
+        vref = vref_exponential(final=1.1)
+    elif case == "still_moving":
+        vref = np.interp(TIME, [0.0, DELAY, TIME[-1]], [0.0, 0.0, 1.2])
+    elif case == "short_record":
+        keep = TIME <= 9e-6
+        vref, pd = vref[keep], pd[keep]
+    elif case == "already_settled":
+        vref = np.full_like(TIME, 1.2)
+    time = TIME[:vref.size]
+    with pytest.raises(MeasureError, match=message):
+        wake_time(time, vref, pd)
+    result = run_settling(write_record(tmp_path / "bad.txt", time[::10], vref[::10], pd[::10]))
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("content", [
+    "",
+    "not a record\n",
+    " 0.0 0.0 0.0 1.8\n 1e-6 nan 1e-6 0.0\n 2e-6 1.2 2e-6 0.0\n",
+    " 0.0 0.0 0.0 1.8\n 1e-6 0.5 1e-6\n 2e-6 1.2 2e-6 0.0\n",
+    " 0.0 0.0 1.8\n 1e-6 0.5 0.0\n 2e-6 1.2 0.0\n",
+])
+def test_bad_record_fails(tmp_path, content):
+    path = tmp_path / "bad.txt"
+    path.write_text(content)
+    result = run_settling(path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_time_bases_must_match(tmp_path):
+    time = TIME[::10]
+    path = write_record(tmp_path / "skew.txt", time, vref_exponential(time), pd_falling(time), time + 1e-9)
+    result = run_settling(path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_missing_record_fails(tmp_path):
+    result = run_settling(tmp_path / "absent.txt")
+    assert result.returncode != 0
+    assert result.stdout == ""

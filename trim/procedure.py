@@ -1,0 +1,55 @@
+"""Production trim procedure."""
+
+import math
+
+import numpy as np
+
+from . import TrimError
+from .core import offset_for, vref_for
+from .netlist import TAP_COUNT
+
+TARGET_V = 1.2
+MID_CODE = 16
+PLAUSIBLE_V = (1.0, 1.4)
+
+
+def parse_measurement(text):
+    """Turn the tester's reading of VREF at the mid code into volts."""
+    if text is None or not str(text).strip():
+        raise TrimError("no VREF measurement given")
+    try:
+        value = float(str(text).strip())
+    except ValueError:
+        raise TrimError(f"VREF measurement {str(text).strip()!r} is not a number") from None
+    if not math.isfinite(value):
+        raise TrimError(f"VREF measurement is {value}")
+    low, high = PLAUSIBLE_V
+    if not low <= value <= high:
+        raise TrimError(f"VREF measurement {value} V is outside {low} to {high} V")
+    return value
+
+
+def fit_offset(network, measured_v):
+    """Input offset that puts the model's VREF at the mid code on the measurement."""
+    return float(offset_for(network, measured_v, network.alpha[MID_CODE]))
+
+
+def predict(network, offset):
+    """VREF at every code for one part."""
+    return vref_for(network, offset, network.alpha)
+
+
+def choose(network, measured_v):
+    """Return (code, predicted VREF at that code, fitted offset)."""
+    measured_v = parse_measurement(measured_v)
+    offset = fit_offset(network, measured_v)
+    predicted = predict(network, offset)
+    code = int(np.argmin(np.abs(predicted - TARGET_V)))
+    return code, float(predicted[code]), offset
+
+
+def nominal_table(network):
+    """Nominal VREF per code and the step from the code below."""
+    vref = predict(network, 0.0)
+    steps = np.concatenate(([np.nan], np.diff(vref)))
+    return [(code, float(vref[code]), float(steps[code])) for code in range(TAP_COUNT)]
