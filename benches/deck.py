@@ -1,4 +1,11 @@
-"""Deck assembly and ngspice runs for the command benches."""
+"""Deck assembly and ngspice runs for the command benches.
+
+A plain operating point of this circuit is not safe: from ngspice's all-zero
+start, Newton can put the res_xhigh_po network on a false solution (a tap
+below 0 V, or nodes at hundreds of volts), and a .nodeset on a few nodes does
+not prevent it. So every bench first wakes the circuit in a transient, then
+starts any operating point from the node voltages that the transient ended on.
+"""
 
 import os
 import re
@@ -8,11 +15,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 ASSEMBLY = ROOT / "spice" / "matrim.spice"
-OPOINT = ROOT / "benches" / "opoint.inc"
 CODE_BITS = 5
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+MID_CODE = 16
+SETTLE_US = 8
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|Timestep too small|no such vector|"
-                   r"Unable to open|Too (few|many) parameters|could not find", re.I)
+                   r"Unable to open|Too (few|many) parameters|could not find|non-existent node|is not available", re.I)
+
+# Skip the plain Newton start of the power-down operating point, for the same reason
+NO_NEWTON_START = ".option noopiter"
 
 
 class BenchError(Exception):
@@ -30,30 +41,38 @@ def run_folder():
     return Path(environment("SIGNOFF_DIR"))
 
 
-def code_sources(code, high="{vdd}"):
+def corner_vdd():
+    return float(environment("SIGNOFF_VDD"))
+
+
+def code_sources(code, high):
     """The TRIM pin sources for one code, each through 1 kohm."""
     if not 0 <= code < 2 ** CODE_BITS:
         raise BenchError(f"trim code {code} is out of range")
     lines = []
     for bit in reversed(range(CODE_BITS)):
-        level = high if code >> bit & 1 else "0"
+        level = high if code >> bit & 1 else 0
         lines.append(f"VT{bit} t{bit}_drive 0 {level}")
         lines.append(f"RT{bit} t{bit}_drive trim{bit} 1k")
     return "\n".join(lines)
 
 
-def code_alters(code, high):
-    """The .control lines that move the TRIM sources to another code."""
-    return "\n".join(f"alter VT{bit} dc = {high if code >> bit & 1 else 0}" for bit in reversed(range(CODE_BITS)))
+def testbench(code, vdd, release, ports="vref"):
+    """Supply, PD, code pins, the macro and its 10 pF load."""
+    if release:
+        pd = f"VPD pd_drive 0 pulse({vdd} 0 0.5u 1n 1n 1 2)\nRPD pd_drive pd 1k"
+    else:
+        pd = "VPD pd 0 0"
+    return "\n".join([f"VDD vdd 0 {vdd}", pd, code_sources(code, vdd),
+                      f"xdut vdd 0 pd trim4 trim3 trim2 trim1 trim0 {ports} matrim", "CLOAD vref 0 10p"])
 
 
 def compose(title, body, assembly=None):
-    """A whole deck: the signoff header and cells, the assembly, the nodesets and the body."""
+    """A whole deck: the signoff header and cells, the assembly and the body."""
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     assembly = assembly or ASSEMBLY.read_text()
-    return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"', assembly,
-                      OPOINT.read_text(), body, ".end", ""])
+    return "\n".join([f"* {title}", f'.include "{header}"', f'.include "{netlist}"', assembly, body, ".end", ""])
 
 
 def simulate(name, text):
@@ -73,17 +92,53 @@ def simulate(name, text):
         match = VALUE.match(line)
         if match:
             try:
-                values[match[1].lower()] = float(match[2])
+                number = float(match[2])
             except ValueError:
-                pass
+                continue
+            values.setdefault(match[1].lower(), []).append(number)
     return values
 
 
-def started(values, vref="vref", va="va"):
+def started(vref, va):
     """Whether the core has started: VREF between 1.1 and 1.3 V and VA above 0.5 V."""
-    if vref not in values or va not in values:
-        raise BenchError(f"the deck printed no {vref} or {va}")
-    return 1.1 < values[vref] < 1.3 and values[va] > 0.5
+    return 1.1 < vref < 1.3 and va > 0.5
+
+
+def settle(name, code, vdd, temp):
+    """Wake the macro from power-down and return (VREF, VA) at the end, with the node voltages saved."""
+    body = f"""
+.temp {temp}
+{testbench(code, vdd, release=True)}
+{NO_NEWTON_START}
+.control
+save all
+tran 10n {SETTLE_US}u
+meas tran vref_end avg v(vref) from={SETTLE_US - 0.5}u to={SETTLE_US}u
+meas tran va_end avg v(xdut.va) from={SETTLE_US - 0.5}u to={SETTLE_US}u
+wrnodev {name}.ic
+.endc
+"""
+    values = simulate(name, compose(f"Matrim {name}: wake and settle", body))
+    try:
+        vref, va = values["vref_end"][-1], values["va_end"][-1]
+    except KeyError:
+        raise BenchError(f"{name}: the settling run measured no VREF or VA") from None
+    if not started(vref, va):
+        raise BenchError(f"{name}: core not started (VREF {vref:.4f} V, VA {va:.4f} V)")
+    return vref, va
+
+
+def nodesets(name):
+    """The macro's node voltages at the end of a settling run, as .nodeset lines."""
+    path = run_folder() / f"{name}.ic"
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\.ic v\((\S+)\)\s*=\s*(\S+)", line)
+        if match and (match[1].lower().startswith("xdut.") or match[1].lower() == "vref"):
+            lines.append(f".nodeset v({match[1]})={match[2]}")
+    if len(lines) < 10:
+        raise BenchError(f"{path.name} holds too few node voltages")
+    return "\n".join(lines)
 
 
 def main(measure):

@@ -21,50 +21,40 @@ def broken_assembly():
     return text
 
 
-def measure():
-    vdd = float(deck.environment("SIGNOFF_VDD"))
-    runs = []
-    for code in CODES:
-        runs.append(f"""
-{deck.code_alters(code, vdd)}
-alter Vinj ac = 1
-alter Iinj ac = 0
+def injection_runs(code, vdd):
+    """Double injection at the break: vref on the amplifier side with the load, vref_core on the core side."""
+    name = f"code{code}"
+    deck.settle(f"{name}_settle", code, vdd, deck.environment("SIGNOFF_TEMP"))
+    body = f"""
+{deck.testbench(code, vdd, release=False, ports="vref vref_core")}
+Vinj vref_core vref dc 0 ac 1
+Iinj 0 vref dc 0 ac 0
+{deck.nodesets(f"{name}_settle")}
+.control
 op
-let vref = v(vref)
-let va = v(xdut.va)
-print vref va
+let vref_op = v(vref)
+let va_op = v(xdut.va)
+print vref_op va_op
 ac dec 20 100 100meg
-wrdata code{code}_voltage.dat v(vref) v(vref_core) i(Vinj)
+wrdata {name}_voltage.dat v(vref) v(vref_core) i(Vinj)
 alter Vinj ac = 0
 alter Iinj ac = 1
 ac dec 20 100 100meg
-wrdata code{code}_current.dat v(vref) v(vref_core) i(Vinj)
-""")
-    # Break between the amplifier side (vref, with the load) and the core side (vref_core).
-    body = f"""
-VDD vdd 0 {vdd}
-VPD pd 0 0
-{deck.code_sources(16, vdd)}
-xdut vdd 0 pd trim4 trim3 trim2 trim1 trim0 vref vref_core matrim
-CLOAD vref 0 10p
-Vinj vref_core vref dc 0 ac 1
-Iinj 0 vref dc 0 ac 0
-.control
-{''.join(runs)}
+wrdata {name}_current.dat v(vref) v(vref_core) i(Vinj)
 .endc
 """
-    deck.simulate("loop", deck.compose("Matrim loop gain", body, broken_assembly()))
+    values = deck.simulate(f"{name}_loop", deck.compose(f"Matrim loop gain at code {code}", body, broken_assembly()))
+    vref, va = values.get("vref_op", [0])[-1], values.get("va_op", [0])[-1]
+    if not deck.started(vref, va):
+        raise deck.BenchError(f"code {code}: operating point not started (VREF {vref:.4f} V, VA {va:.4f} V)")
     folder = deck.run_folder()
-    log = (folder / "loop.log").read_text()
-    points = [(float(a), float(b)) for a, b in re.findall(r"(?m)^vref = (\S+)\s*\nva = (\S+)", log)]
-    if len(points) != len(CODES):
-        raise deck.BenchError(f"expected {len(CODES)} operating points, found {len(points)}")
-    for code, (vref, va) in zip(CODES, points):
-        if not (1.1 < vref < 1.3 and va > 0.5):
-            raise deck.BenchError(f"core not started at code {code} (VREF {vref:.4f} V)")
+    return read_run(folder / f"{name}_voltage.dat", folder / f"{name}_current.dat")
+
+
+def measure():
+    vdd = deck.corner_vdd()
     try:
-        margin_deg, crossover = worst_margin([read_run(folder / f"code{code}_voltage.dat", folder / f"code{code}_current.dat")
-                                              for code in CODES])
+        margin_deg, crossover = worst_margin([injection_runs(code, vdd) for code in CODES])
     except MeasureError as error:
         raise deck.BenchError(str(error)) from None
     return {"pm_deg": margin_deg, "f_cross_hz": crossover}

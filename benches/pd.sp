@@ -19,6 +19,10 @@ RT0 t0_drive trim0 1k
 xdut vdd 0 pd trim4 trim3 trim2 trim1 trim0 vref matrim
 CLOAD vref 0 10p
 
+* Skip the plain Newton start: from all-zero guesses it can put the
+* res_xhigh_po network on a false solution, far outside the rails.
+.option noopiter
+
 .control
 save v(vref) i(VDD)
 tran 20n 20u

@@ -8,41 +8,36 @@ from measure.tempco import tempco_ppm
 from . import deck
 from .trim import trimmed_code
 
+TEMPERATURES = (-40, -25, -10, 0, 10, 20, 27, 35, 50, 65, 80, 95, 105)
+
 
 def measure():
-    code = trimmed_code()
-    vdd = float(deck.environment("SIGNOFF_VDD"))
-    # Sweep out from 27 C both ways, so that each point starts from a running core.
+    code, _ = trimmed_code()
+    vdd = deck.corner_vdd()
     body = f"""
-.temp 27
-VDD vdd 0 {vdd}
-VPD pd 0 0
-{deck.code_sources(code, vdd)}
-xdut vdd 0 pd trim4 trim3 trim2 trim1 trim0 vref matrim
-CLOAD vref 0 10p
+{deck.testbench(code, vdd, release=True)}
+{deck.NO_NEWTON_START}
 .control
-dc temp 27 105 1
-wrdata sweep_hot.dat v(vref) v(xdut.va)
-dc temp 27 -40 -1
-wrdata sweep_cold.dat v(vref) v(xdut.va)
+save v(vref) v(xdut.va)
+foreach celsius {' '.join(str(temp) for temp in TEMPERATURES)}
+  option temp=$celsius
+  tran 10n {deck.SETTLE_US}u
+  meas tran vref_end avg v(vref) from={deck.SETTLE_US - 0.5}u to={deck.SETTLE_US}u
+  meas tran va_end avg v(xdut.va) from={deck.SETTLE_US - 0.5}u to={deck.SETTLE_US}u
+  destroy all
+end
 .endc
 """
-    deck.simulate("sweep", deck.compose("Matrim tempco sweep", body))
-    points = {}
-    for name in ("sweep_hot.dat", "sweep_cold.dat"):
-        for line in (deck.run_folder() / name).read_text().split("\n"):
-            fields = line.split()
-            if len(fields) == 4:
-                points[round(float(fields[0]), 6)] = (float(fields[1]), float(fields[3]))
-    if not points:
-        raise deck.BenchError("the temperature sweep wrote no data")
-    temperatures = sorted(points)
-    dead = [temp for temp in temperatures if not (1.1 < points[temp][0] < 1.3 and points[temp][1] > 0.5)]
-    if dead:
-        raise deck.BenchError(f"core not started at {dead[0]:g} C")
-    vref = [points[temp][0] for temp in temperatures]
+    values = deck.simulate("sweep", deck.compose("Matrim tempco: wake at each temperature", body))
+    vref, va = values.get("vref_end", []), values.get("va_end", [])
+    if len(vref) != len(TEMPERATURES) or len(va) != len(TEMPERATURES):
+        raise deck.BenchError(f"expected {len(TEMPERATURES)} temperatures, measured {len(vref)}")
+    for temp, vref_t, va_t in zip(TEMPERATURES, vref, va):
+        print(f"{temp:5d} C  VREF {vref_t:.5f} V", file=sys.stderr)
+        if not deck.started(vref_t, va_t):
+            raise deck.BenchError(f"core not started at {temp} C (VREF {vref_t:.4f} V)")
     try:
-        tc = tempco_ppm(temperatures, vref)
+        tc = tempco_ppm(TEMPERATURES, vref)
     except MeasureError as error:
         raise deck.BenchError(str(error)) from None
     return {"trim_code": code, "box_mv": (max(vref) - min(vref)) * 1e3, "tc_ppm": tc}

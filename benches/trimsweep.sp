@@ -23,6 +23,10 @@ RT2 t2_drive trim2 1k
 RT3 t3_drive trim3 1k
 RT4 t4_drive trim4 1k
 
+* Skip the plain Newton start: from all-zero guesses it can put the
+* res_xhigh_po network on a false solution, far outside the rails.
+.option noopiter
+
 .control
 save v(vref) v(xdut.va)
 tran 5n 68u

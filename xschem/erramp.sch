@@ -13,7 +13,7 @@ C {devices/ipin.sym} -600 200 0 0 {name=p6 lab=INP}
 C {devices/ipin.sym} -600 240 0 0 {name=p7 lab=START}
 C {devices/opin.sym} -600 280 0 0 {name=p8 lab=VREF}
 T {Error amplifier: two-stage Miller, lvt input pair, MZ nulling device with replica bias} -600 -80 0 0 0.35 0.35 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M1 L=4 W=24 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M1 L=4 W=32 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -22,8 +22,8 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l9 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l10 sig_type=std_logic lab=INM}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l11 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {96 um2 each: offset near 1 mV; weak inversion at 3 uA} 60 280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 300 0 0 {name=M2 L=4 W=24 nf=1 mult=1
+T {128 um2 each for a small offset; weak inversion at 3 uA} 60 280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 300 0 0 {name=M2 L=4 W=32 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 480 300 0 0 {name=l14 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 520 330 0 1 {name=l15 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 520 300 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {matched to M1; INP is VA, INM is the tap} 560 280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M3 L=1 W=8 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M3 L=1 W=32 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -42,8 +42,8 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l17 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l18 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l19 sig_type=std_logic lab=VDDI}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l20 sig_type=std_logic lab=VDDI}
-T {3 uA at the current density of M6, so OUT1 sits at VSG6} 60 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M4 L=1 W=8 nf=1 mult=1
+T {32 um2 for a small offset; near the VSG of M6, so line changes move M1 and M2 alike} 60 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=M4 L=1 W=32 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 230 600 0 0 {name=l26 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 270 630 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 270 600 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {6 uA tail, 6 x the bias unit; L=2 for headroom at ss_cold} 310 580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M6 L=1 W=40 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=M6 L=0.5 W=120 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 1020 30 0 1 {name=l29 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l30 sig_type=std_logic lab=OUT1}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l31 sig_type=std_logic lab=VDDI}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l32 sig_type=std_logic lab=VDDI}
-T {15 uA: 10 uA core, 4 uA M7; wide for gm6 near 210 uS} 1060 -20 0 0 0.25 0.25 {}
+T {15 uA: 10 uA core, 4 uA M7; wide and short for a low VSG6, so OUT1 leaves M2 room at ss_cold} 1060 -20 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=M7 L=2 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 1380 450 0 0 {name=l40 sig_type=std_logic lab=VGZ}
 C {devices/lab_pin.sym} 1420 480 0 1 {name=l41 sig_type=std_logic lab=OUT1}
 C {devices/lab_pin.sym} 1420 450 0 1 {name=l42 sig_type=std_logic lab=VSS}
 T {triode nulling device, RZ about 75 kohm, 1/RZ tracks gm6} 1460 430 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=M10 L=1 W=2.7 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=M10 L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

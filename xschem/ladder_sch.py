@@ -9,7 +9,7 @@ R_TOTAL = 107.45e3
 # larger than dVBE (53.3 mV) because the branch and shunt currents move with G.
 SENSITIVITY = 61.6e-3
 STEP = 4.32e-3
-X_MID = 10.78e3
+X_MID = 10.873e3
 CODE_MID = 16
 R_LADDER = 135e3
 TAPS = 32
