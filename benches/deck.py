@@ -104,7 +104,7 @@ def started(vref, va):
     return 1.1 < vref < 1.3 and va > 0.5
 
 
-def settle(name, code, vdd, temp):
+def settle(name, code, vdd, temp, assembly=None):
     """Wake the macro from power-down and return (VREF, VA) at the end, with the node voltages saved."""
     body = f"""
 .temp {temp}
@@ -118,7 +118,7 @@ meas tran va_end avg v(xdut.va) from={SETTLE_US - 0.5}u to={SETTLE_US}u
 wrnodev {name}.ic
 .endc
 """
-    values = simulate(name, compose(f"Matrim {name}: wake and settle", body))
+    values = simulate(name, compose(f"Matrim {name}: wake and settle", body, assembly))
     try:
         vref, va = values["vref_end"][-1], values["va_end"][-1]
     except KeyError:

@@ -12,9 +12,9 @@ MEASURE_VDD = 1.8
 TRIM_TEMP = 27
 
 
-def trimmed_code():
-    """Run the production trim on this sample and return its code."""
-    measured, _ = deck.settle("measure", MID_CODE, MEASURE_VDD, TRIM_TEMP)
+def trimmed_code(name="measure", assembly=None):
+    """Run the production trim on this sample and return its code and the measurement."""
+    measured, _ = deck.settle(name, MID_CODE, MEASURE_VDD, TRIM_TEMP, assembly)
     try:
         code, predicted, offset = choose(load_network(deck.ROOT / "build"), measured)
     except TrimError as error:

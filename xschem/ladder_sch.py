@@ -1,6 +1,7 @@
 #!/usr/bin/python3
 # Trim ladder schematic generator
 
+import sys
 from pathlib import Path
 
 # Branch B design values
@@ -200,8 +201,8 @@ def main():
         worst = max(worst, abs(x_tap / targets[tap] - 1))
     print(f"ladder total {ladder:.1f} ohm, worst tap error after rounding {worst * 100:.4f} %")
 
-    # Write the schematic
-    path = Path(__file__).with_name("ladder.sch")
+    # Write the schematic, beside this script unless a path is given
+    path = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_name("ladder.sch")
     build(lengths).write(path)
     print(f"wrote {path}")
 

@@ -1,0 +1,27 @@
+# Design failures
+
+Each failure met while building the first cut, with its cause and the fix.
+
+## Trim steps near 5 mV instead of 4.3 mV
+The first ladder was graded with dVBE (53.3 mV) as the VREF change per unit of G, and the transistor trim sweep at tt gave steps of 4.9 to 5.1 mV. The branch currents move with the code, and with them VBE1, dVBE and the share taken by the RP shunts, so VREF moves about 16 % more than G times dVBE. The generator now grades the ladder with the sensitivity that the sweep showed (61.6 mV per unit of G), and the steps are 4.30 to 4.44 mV.
+
+## Untrimmed spread beyond the trim range
+With core resistors of a few square microns, ten mismatch samples at tt spread from 1.12 to 1.28 V at code 16, outside the trim range. The kit gives res_xhigh_po a mismatch of 4.64 % um / sqrt(area), so RB alone (0.47 um2) was 6.8 % (1 sigma). RA, RT and RB are now res_xhigh_po_5p73 strips of 1400 um2 or more each (0.12 %), RS is two strips of 80 um2, and the input pair and mirror were enlarged to 128 and 32 um2 per device. The spread at code 16 is now 12.6 mV (1 sigma over ten samples at tt, from the trim bench of the signoff run in the README).
+
+## False operating points
+Plain operating points put the res_xhigh_po network on false solutions: a tap at -0.3 V with VREF at 1.8 V, or Q2's emitter at -4.7e8 V in the power-down state at t = 0. A few nodesets, rshunt and gmin or source stepping each fixed some samples and broke others, and the DC sweeps of code and temperature jumped between solutions. Every bench now wakes the macro in a transient whose power-down operating point skips the plain Newton start (`.option noopiter`). Benches that need an operating point start it from all node voltages at the end of that transient (ngspice `wrnodev`), and the trim sweep steps the code in one transient.
+
+## Line shift of 6.7 mV between 1.62 and 1.8 V
+With the mirror M3/M4 at L = 4 and M6 at L = 1, OUT1 sat 0.3 V below the mirror diode, so M2 ran at 0.24 V of VDS at 1.62 V while M1 had 0.53 V, and the difference moved with VDDI. The mirror now has M6's short L and a similar VSG, and VREF moves by less than 0.5 mV over the supply range at tt.
+
+## PSRR of 26.8 dB at ss_cold
+OUT1 sits one VSG6 below VDDI, which was 1.19 V at ss_cold, so M2 had 0.15 V of VDS and eight times the output conductance of M4. OUT1 then followed ground more than VDDI, and VDD reached VREF through M6. M6 is now W = 120 um, L = 0.5 um, which lowers VSG6, and PSRR at ss_cold is 38.7 dB.
+
+## Phase margin of 54.9 deg at ss_cold
+With Cc at 0.7 pF and a 270 kohm ladder, the crossover was 1.16 MHz at ss_cold and the tap pole about 2.9 MHz. Cc is now 1 pF, MZ was shortened to keep RZ near the output pole, and the ladder is 135 kohm of res_xhigh_po_0p69 units, which halves its Thevenin resistance at the tap. The smallest margin is now 68.6 deg.
+
+## Start-up comparator margin of 13 mV at ss_cold
+The first corestart biased its reference PNP at about 60 nA, which put VR only 13 mV below VA at ss_cold once started, within reach of the comparator's offset. VR now comes from 26 nA, and the comparator pair has 8 um2 per device.
+
+## Bias cell: lines inside the loop, and no start after a short PD pulse
+Using the beta multiplier's own diodes as NBIAS and PBIAS put their load inside the loop, and settling at ss_cold took 0.8 us with 0.5 pF. The core now runs at 0.25 uA with four-times copies feeding separate diodes. The start-up kick node was reset to VSS in power-down, so a short PD pulse with no VDDI edge left the reference off. It is now preset to VDDI in power-down.
