@@ -35,8 +35,9 @@ row. Coverage marked *pending* is listed in ``signoff/pending``.
      - blocks start-up and every function row
      - ``corestart`` raises START, which pulls the first-stage output low
        through a 1 uA limit, so M6 charges VREF through the Miller loop.
-       Operating-point benches start from ``benches/nodeset.inc`` and print
-       nothing unless the core runs.
+       Every bench wakes the macro in a transient, any operating point
+       starts from the node voltages that the transient ended on, and no
+       bench prints a figure unless the core runs.
      - ``ramp`` and ``wake`` at every corner, started-state check in every
        bench
    * - 3
@@ -86,7 +87,9 @@ row. Coverage marked *pending* is listed in ``signoff/pending``.
      - At ss_cold a gm1 of 38 uS with 1.13 pF leaves 33 dB of loop gain at
        10 kHz, so PSRR is 33 to 34 dB against 30 dB.
      - costs margin
-     - Tail at 6 uA and a longer input pair for more first-stage gain.
+     - Tail at 6 uA, and M6 wide and short so that its low VSG leaves the
+       input pair enough drain voltage to keep the first-stage output on
+       VDDI at ss_cold.
      - ``psrr`` at every corner
    * - 9
      - Wake settling at ss_cold is 5.6 time constants of 0.33 to 0.37 us,
@@ -127,5 +130,7 @@ row. Coverage marked *pending* is listed in ``signoff/pending``.
      - blocks the trim row for parts far from centre
      - The trim solves the core equations at every code, with VBE1 and dVBE
        as functions of the branch currents through RA and the shunts.
-     - ``tests/test_trim.py`` (parts at about +40 and -41 mV); ``trim`` at
-       every corner
+     - ``tests/test_trim.py`` (parts at about +40 and -41 mV on the model);
+       ``trimfar`` at every corner, a project row (trim_far_parts) that
+       forces the amplifier offset to put a part about 40 mV above and below
+       1.2 V before the production trim

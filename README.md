@@ -1,0 +1,103 @@
+# Matrim
+
+Matrim is a bandgap voltage reference for SKY130, built as a hard macro. Its output VREF is trimmed to 1.2 V within ±4 mV at 27 C by a 5-bit code, and it wakes from power-down to within 0.1 % of its final value in under 4 us into 10 pF. It serves duty-cycled sensor and converter chips that switch their reference off between conversions.
+
+The error amplifier's output is the reference. It drives two resistor branches into a 1:8 pair of pnp_05v5 devices, and its inputs sit at one VBE. The amplifier is a two-stage Miller op-amp with an nfet_01v8_lvt input pair, and it drives the 10 pF load directly. Its right-half-plane zero is moved onto the output pole by MZ, an nfet_01v8_lvt in triode whose gate comes from a replica of M6 and of MZ itself, so that 1/RZ tracks gm6 over process, supply and temperature.
+
+```
+             VDD            PD             TRIM[4:0]
+              |              |                 |
+        +-----+--------------+----+            |
+        | power: PMOS header,     |            |
+        | PD inverter, VREF       |            |
+        | pull-down               |            |
+        +-----+-------------------+            |
+              | VDDI                           |
+     +--------+---------+------------------+   |
+     |                  |                  |   |
+ +---+----+  NBIAS  +---+-------+  START   |   |
+ |  bias  +-------->| corestart +------+   |   |
+ | beta   |  PBIAS  +-----^-----+      |   |   |
+ | mult.  +-------+       | VA         v   |   |
+ +--------+       |  +----+------------+---+-+ |
+                  +->| erramp: lvt pair, M6, | |
+                     | Cc + MZ, MZ replica   +-+--------------> VREF
+                     +---^-----------^-------+ |         |
+                    INP  | VA    INM | TAP     |       10 pF
+                     +---+--------+  |  +------+------+ (external)
+                     | core: RA,  |  +--+ ladder: 32  |
+                     | RT, RS, RB,+-----+ taps across |
+                     | RP, Q1, Q2 | STOP| RS, lvt     |
+                     | (8 units)  | SBOT| switch tree |
+                     +------------+     +-------------+
+```
+
+## Results
+
+All figures below are from the schematic (no block is drawn yet), from one `signoff run signoff/matrim.toml` on commit b94e212. That run took 3 min 3 s of wall time on 8 cores and 22 min 39 s of CPU time (user), against the 30 minutes that CI aims at.
+
+| Row | Limit | Figure | Worst corner | Source |
+|---|---|---|---|---|
+| Untrimmed VREF at code 16, tt (function_typical) | 1.19 to 1.21 V | 1.2005 V | tt | schematic |
+| Untrimmed VREF at code 16, every corner (function_corners) | 1.15 to 1.25 V | 1.1956 to 1.2012 V | ff_hot | schematic |
+| Supply current (supply_current) | at most 40 uA | 27.0 uA | tt | schematic |
+| Error after trim, 10 samples, 1.62 to 1.98 V, 27 C (vref_trimmed) | at most 4 mV | 2.39 mV | ff_hot, 1.62 V, sample 7 | schematic |
+| Tempco after trim, box method, -40 to 105 C (tempco) | at most 80 ppm/C | 35.7 ppm/C | ss_cold | schematic |
+| Trim range down, code 16 to 0, 27 C (trim_range_down) | at least 62 mV | 70.3 mV | ss_cold | schematic |
+| Trim range up, code 16 to 31, 27 C (trim_range_up) | at least 62 mV | 65.0 mV | ss_cold | schematic |
+| Largest step, 27 C (trim_step_max) | at most 5 mV | 4.44 mV | ff_hot | schematic |
+| Smallest step, 27 C (trim_step_min) | at least 3 mV | 4.30 mV | ss_cold | schematic |
+| Wake-up to 0.1 %, 10 pF (wake_up) | at most 4 us | 1.71 us | ff_hot | schematic |
+| Phase margin, codes 0, 16 and 31 (phase_margin) | at least 55 deg | 68.6 deg | ff_hot | schematic |
+| PSRR at 10 kHz (psrr) | at least 30 dB | 38.7 dB | ss_cold | schematic |
+| VREF after a 100 us supply ramp (startup) | 1.15 to 1.25 V | 1.1956 V | ff_hot | schematic |
+| Power-down current, 105 C, 1.98 V (pd_current) | at most 300 nA | 0.033 nA | ff corner | schematic |
+| Noise at 1 kHz, stretch row (noise) | at most 1 uV/rtHz | 1.48 uV/rtHz, missed | tt | schematic |
+| Model against transistors (model_agreement) | at most 1 mV | not built | tt | pending |
+| Trim of parts 40 mV off centre, project row (trim_far_parts) | at most 4 mV | 2.31 mV | ff_hot | schematic |
+
+The power-down current comes straight from the kit's device models, which do not model the n-well to substrate diode of the header, so it is a lower bound. VREF overshoots during wake-up (to 1.6 to 1.94 V before it settles), which `doc/failures.md` explains. The noise row is a stretch row and gates nothing. The model agreement row waits for the Python model, which is listed in `signoff/pending` with the other parts not yet built (the erramp layout, the three planted faults and the datasheet).
+
+## Using it
+
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, xschem, GNU make, Debian's Python 3 with numpy and pytest, and the `signoff` command. `signoff` is the project's sign-off tool: a run is signed off only when its last line is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`, which is not a sign-off.
+
+```
+make        # netlist the leaf cells and run the main bench at tt: prints VREF and the supply current
+make test   # what CI runs: netlists, the pytest tests, signoff on every configuration, the pending list
+```
+
+`.ci/run` installs what the tests import and then calls `make test`.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | substrate and PNP collectors |
+| PD | input | power-down, active high, CMOS levels from VDD |
+| TRIM4 to TRIM0 | input | trim code, TRIM4 the MSB, static; code 16 is the untrimmed centre and a higher code gives a higher VREF |
+| VREF | output | 1.2 V into 10 pF, pulled to 0 V in power-down |
+
+## Trim
+
+The production trim takes one measurement of VREF at code 16, 27 C and 1.8 V, and prints the code to program:
+
+```
+python3 -m trim choose --vref 1.1873
+python3 -m trim table      # nominal VREF and step for every code
+```
+
+It reads the resistor values of the core and the ladder from the netlists in `build/`, fits the amplifier offset that puts its model of the core on the measurement, solves the core at every code with that offset, and picks the code nearest 1.2 V. A missing or implausible measurement stops it with an error.
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| `xschem/` | the six leaf cells (power, bias, erramp, core, ladder, corestart); `ladder.sch` is written by `ladder_sch.py` |
+| `spice/matrim.spice` | the assembly |
+| `benches/` | ngspice decks and the command benches run by signoff |
+| `trim/`, `measure/` | the production trim and the measurements that the benches use |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | pytest tests, with the inputs they use in `tests/cases/` |
+| `doc/` | the design review table and the notes on design failures |
