@@ -57,13 +57,14 @@ def code_sources(code, high):
     return "\n".join(lines)
 
 
-def testbench(code, vdd, release, ports="vref"):
+def testbench(code, vdd, release, ports="vref", ac_supply=False):
     """Supply, PD, code pins, the macro and its 10 pF load."""
+    supply = f"VDD vdd 0 dc {vdd} ac 1" if ac_supply else f"VDD vdd 0 {vdd}"
     if release:
         pd = f"VPD pd_drive 0 pulse({vdd} 0 0.5u 1n 1n 1 2)\nRPD pd_drive pd 1k"
     else:
         pd = "VPD pd 0 0"
-    return "\n".join([f"VDD vdd 0 {vdd}", pd, code_sources(code, vdd),
+    return "\n".join([supply, pd, code_sources(code, vdd),
                       f"xdut vdd 0 pd trim4 trim3 trim2 trim1 trim0 {ports} matrim", "CLOAD vref 0 10p"])
 
 
@@ -139,6 +140,37 @@ def nodesets(name):
     if len(lines) < 10:
         raise BenchError(f"{path.name} holds too few node voltages")
     return "\n".join(lines)
+
+
+def linear_run(name, title, code, vdd, analysis, extra="", ports="vref", assembly=None, ac_supply=False):
+    """Settle, then an operating point from the settled nodes and the analysis; return the printed values."""
+    deck_name = f"{name}_settle"
+    settle(deck_name, code, vdd, environment("SIGNOFF_TEMP"))
+    body = f"""
+{testbench(code, vdd, release=False, ports=ports, ac_supply=ac_supply)}
+{extra}
+{nodesets(deck_name)}
+.control
+op
+let vref_op = v(vref)
+let va_op = v(xdut.va)
+print vref_op va_op
+{analysis}
+.endc
+"""
+    values = simulate(name, compose(title, body, assembly))
+    vref, va = values.get("vref_op", [0])[-1], values.get("va_op", [0])[-1]
+    if not started(vref, va):
+        raise BenchError(f"{name}: operating point not started (VREF {vref:.4f} V, VA {va:.4f} V)")
+    return values
+
+
+def point(values, name, frequency):
+    """A value printed as name_point at the frequency printed as f_point."""
+    found, value = values.get("f_point", [0])[-1], values.get(f"{name}_point", [0])[-1]
+    if abs(found / frequency - 1) > 1e-3 or not value > 0:
+        raise BenchError(f"no {name} at {frequency:g} Hz (frequency {found:g}, value {value:g})")
+    return value
 
 
 def main(measure):

@@ -24,29 +24,17 @@ def broken_assembly():
 def injection_runs(code, vdd):
     """Double injection at the break: vref on the amplifier side with the load, vref_core on the core side."""
     name = f"code{code}"
-    deck.settle(f"{name}_settle", code, vdd, deck.environment("SIGNOFF_TEMP"))
-    body = f"""
-{deck.testbench(code, vdd, release=False, ports="vref vref_core")}
-Vinj vref_core vref dc 0 ac 1
-Iinj 0 vref dc 0 ac 0
-{deck.nodesets(f"{name}_settle")}
-.control
-op
-let vref_op = v(vref)
-let va_op = v(xdut.va)
-print vref_op va_op
+    analysis = f"""
 ac dec 20 100 100meg
 wrdata {name}_voltage.dat v(vref) v(vref_core) i(Vinj)
 alter Vinj ac = 0
 alter Iinj ac = 1
 ac dec 20 100 100meg
 wrdata {name}_current.dat v(vref) v(vref_core) i(Vinj)
-.endc
 """
-    values = deck.simulate(f"{name}_loop", deck.compose(f"Matrim loop gain at code {code}", body, broken_assembly()))
-    vref, va = values.get("vref_op", [0])[-1], values.get("va_op", [0])[-1]
-    if not deck.started(vref, va):
-        raise deck.BenchError(f"code {code}: operating point not started (VREF {vref:.4f} V, VA {va:.4f} V)")
+    injection = "Vinj vref_core vref dc 0 ac 1\nIinj 0 vref dc 0 ac 0"
+    deck.linear_run(name, f"Matrim loop gain at code {code}", code, vdd, analysis, extra=injection,
+                    ports="vref vref_core", assembly=broken_assembly())
     folder = deck.run_folder()
     return read_run(folder / f"{name}_voltage.dat", folder / f"{name}_current.dat")
 
