@@ -1,0 +1,87 @@
+"""Bench helpers: code pins, deck transforms and the started check."""
+
+import pytest
+
+from benches import deck
+from benches.loop import broken_assembly
+from benches.trimfar import offset_assembly
+
+
+def levels(code):
+    lines = deck.code_sources(code, 1.8).splitlines()
+    return {line.split()[0]: line.split()[3] for line in lines if line.startswith("VT")}
+
+
+def test_code_pins_follow_the_binary_code():
+    print("checking code pins for 16, 5 and 31")
+    assert levels(16) == {"VT4": "1.8", "VT3": "0", "VT2": "0", "VT1": "0", "VT0": "0"}
+    assert levels(5) == {"VT4": "0", "VT3": "0", "VT2": "1.8", "VT1": "0", "VT0": "1.8"}
+    assert set(levels(31).values()) == {"1.8"}
+
+
+@pytest.mark.parametrize("code", [-1, 32])
+def test_code_out_of_range_fails(code):
+    with pytest.raises(deck.BenchError):
+        deck.code_sources(code, 1.8)
+
+
+def test_started_needs_vref_and_va_in_range():
+    print("checking the started state")
+    assert deck.started(1.2, 0.72)
+    assert not deck.started(0.01, 0.72)
+    assert not deck.started(1.35, 0.72)
+    assert not deck.started(1.2, 0.3)
+
+
+def test_nodesets_keep_only_the_macro(tmp_path, monkeypatch):
+    print("converting a wrnodev file")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    lines = ["* Intermediate Transient Solution", ".ic v(vdd) = 1.8", ".ic v(t4_drive) = 1.8", ".ic v(vref) = 1.2"]
+    lines += [f".ic v(xdut.n{index}) = 0.{index}" for index in range(12)]
+    (tmp_path / "settle.ic").write_text("\n".join(lines) + "\n")
+    text = deck.nodesets("settle")
+    assert ".nodeset v(vref)=1.2" in text
+    assert ".nodeset v(xdut.n3)=0.3" in text
+    assert "vdd" not in text and "drive" not in text
+
+
+def test_nodesets_fail_on_a_short_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "settle.ic").write_text(".ic v(vref) = 1.2\n")
+    with pytest.raises(deck.BenchError):
+        deck.nodesets("settle")
+
+
+def test_point_checks_the_frequency():
+    print("checking a printed frequency point")
+    assert deck.point({"f_point": [1e4], "gain_point": [0.01]}, "gain", 1e4) == 0.01
+    with pytest.raises(deck.BenchError):
+        deck.point({"f_point": [1e3], "gain_point": [0.01]}, "gain", 1e4)
+    with pytest.raises(deck.BenchError):
+        deck.point({"f_point": [1e4]}, "gain", 1e4)
+
+
+def test_loop_break_moves_only_the_core():
+    print("breaking the assembly at VREF")
+    text = broken_assembly()
+    assert "xcore VREF_CORE VA STOP SBOT VSS core" in text
+    assert "xamp VDDI VSS NBIAS PBIAS TAP VA START VREF erramp" in text
+    assert ".subckt matrim VDD VSS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF VREF_CORE" in text
+
+
+def test_offset_source_sits_at_the_amplifier_input():
+    print("adding a forced offset")
+    text = offset_assembly(3.5)
+    assert "xamp VDDI VSS NBIAS PBIAS TAP VA_OFFSET START VREF erramp" in text
+    assert "VOFFSET VA_OFFSET VA 3.5m" in text
+    assert "xcore VREF VA STOP SBOT VSS core" in text
+
+
+def test_transforms_fail_on_a_garbled_assembly(monkeypatch, tmp_path):
+    garbled = tmp_path / "matrim.spice"
+    garbled.write_text("* nothing here\n")
+    monkeypatch.setattr(deck, "ASSEMBLY", garbled)
+    with pytest.raises(deck.BenchError):
+        broken_assembly()
+    with pytest.raises(deck.BenchError):
+        offset_assembly(3.5)
