@@ -24,7 +24,7 @@ ladder:
 	$(PYTHON) xschem/ladder_sch.py
 
 main: netlists
-	signoff sim signoff/matrim.toml main --corner tt | grep -E '^(vref_v|idd_ua) ='
+	signoff sim signoff/matrim.toml main --corner tt | grep -E '^(main tt:|row )'
 
 pytest: netlists
 	$(PYTHON) -m pytest -q tests
