@@ -27,4 +27,4 @@ The first corestart biased its reference PNP at about 60 nA, which put VR only 1
 Using the beta multiplier's own diodes as NBIAS and PBIAS put their load inside the loop, and settling at ss_cold took 0.8 us with 0.5 pF. The core now runs at 0.25 uA with four-times copies feeding separate diodes. The start-up kick node was reset to VSS in power-down, so a short PD pulse with no VDDI edge left the reference off. It is now preset to VDDI in power-down.
 
 ## Open: VREF overshoots at wake-up
-The wake bench meets its row (1.35 to 1.71 us), but VREF rises to 1.77 V at tt, 1.60 V at ss_cold and 1.94 V at ff_hot before it settles. A transient at tt with the inner nodes saved shows two fast rises. In power-down VDDI is at 0 V and so is OUT1, the gate of M6. When the header restores VDDI, OUT1 is coupled up to only about 0.5 V, so M6 charges VREF to 0.6 V within 50 ns and pulls VDDI down to 1.59 V. Later, once the PNPs conduct and VA exceeds the tap, the input pair and START pull OUT1 down to 0.38 V, and VREF goes from 0.85 to 1.55 V in about 20 ns, far faster than the 7 V/us that the Miller path through MZ and Cc should allow. Two trials left the peak unchanged: anti-parallel diodes across MZ, and a PMOS that held OUT1 at VDDI until the bias lines ran (the bias lines come up within 10 ns, so it let go at once). The next step is to find why the Miller path does not hold OUT1 during the second rise, then to clamp M6's drive during start-up.
+The wake bench meets its row (1.35 to 1.71 us), but VREF rises to 1.77 V at tt, 1.60 V at ss_cold and 1.94 V at ff_hot before it settles. A transient at tt with the inner nodes saved shows two fast rises. In power-down VDDI is at 0 V and so is OUT1, the gate of M6. When the header restores VDDI, OUT1 is coupled up to only about 0.5 V, so M6 charges VREF to 0.6 V within 50 ns and pulls VDDI down to 1.59 V. Later, once the PNPs conduct and VA exceeds the tap, the input pair and START pull OUT1 down to 0.38 V, and VREF goes from 0.85 to 1.55 V in about 20 ns, far faster than the 7 V/us that the Miller path through MZ and Cc should allow. In that rise M6 draws about 400 uA, VDDI sags by 0.19 V across the header, VGZ falls with VDDI, and MZ saturates at a few microamps, so Cc cannot hold OUT1. Two trials left the peak unchanged: anti-parallel diodes across MZ, and a PMOS that held OUT1 at VDDI until the bias lines ran (the bias lines come up within 10 ns, so it let go at once). The next step is to limit M6's current during start-up.
