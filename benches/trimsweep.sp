@@ -55,7 +55,14 @@ if (low > 1.1) & (high < 1.3) & (va_low > 0.5)
   let step_max_mv = vecmax(steps)
   let step_min_mv = vecmin(steps)
   print range_down_mv range_up_mv step_max_mv step_min_mv
-  print vref_code
+
+  * list every code for the trim prediction check
+  let code = 0
+  while code < 32
+    let value = vref_code[code]
+    echo "sweep_$&code = $&value"
+    let code = code + 1
+  end
 else
   echo "core not started at some code: VREF from $&low to $&high V"
 end

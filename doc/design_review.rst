@@ -7,7 +7,9 @@ concrete cases through it by hand from the kit's model files and ran no
 simulation. The table keeps each fault that they showed, its severity, the fix
 now in the design, and the bench, test or run that covers it. A case of the
 second review, read from the plan and the specification alone, is the last
-row. Coverage marked *pending* is listed in ``signoff/pending``.
+row. A later reader checked the plan as changed during the first cut, with
+the kit's models and short device runs, and rows 15 to 17 are that review's
+findings. Coverage marked *pending* is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -134,3 +136,34 @@ row. Coverage marked *pending* is listed in ``signoff/pending``.
        ``trimfar`` at every corner, a project row (trim_far_parts) that
        forces the amplifier offset to put a part about 40 mV above and below
        1.2 V before the production trim
+   * - 15
+     - The MZ replica ran out of headroom when hot. MZ's gate sits about
+       0.85 V above OUT1 (body effect on an lvt NMOS with its body at VSS),
+       which left 45 mV across M12 at 105 C, so M12 fell into triode,
+       RZ rose, and RZ times gm6 went from 21 at ss_cold to 48 at ff_hot.
+       The zero was never within 30 % of the output pole.
+     - costs margin, and the nulling did not track gm6
+     - MZ and M11 sit in deep n-well with their bodies on their sources,
+       M11 is four times wider, and MZ is 1.4 um wide. RZ times gm6 is
+       printed by the loop bench.
+     - ``loop`` at every corner (rz_gm6 beside the margin)
+   * - 16
+     - The start-up comparator had 26 mV of margin at -40 C against an
+       offset of 7.7 mV (1 sigma), because Q1's current falls faster than
+       the reference PNP's feed when cold and the small reference PNP has
+       another model card. About one part in 7000 would keep START on and
+       sit 0.1 V high or cycle.
+     - costs margin and hides failures
+     - The reference PNP is now the same unit as Q1, fed 0.47 uA from the
+       bias unit at its own L, and the comparator pair and mirror are
+       16 um2 per device. The loop bench prints VA - VR.
+     - ``loop`` at every corner (start_margin_mv); wake on cold mismatch
+       samples is *pending*
+   * - 17
+     - The trim row's ten samples land within about seven codes of 16, so a
+       step-scale error of 2 % in the trim model, which fails at codes 0
+       and 31, would pass.
+     - hides failures
+     - A project row holds the trim model's prediction of VREF at every
+       code, fitted on the sweep's code 16, to the transistor trim sweep.
+     - ``trimsweep`` at every corner (trim_prediction, at most 0.5 mV)

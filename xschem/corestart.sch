@@ -10,13 +10,13 @@ C {devices/ipin.sym} -600 80 0 0 {name=p3 lab=NBIAS}
 C {devices/ipin.sym} -600 120 0 0 {name=p4 lab=PBIAS}
 C {devices/ipin.sym} -600 160 0 0 {name=p5 lab=VA}
 C {devices/opin.sym} -600 200 0 0 {name=p6 lab=START}
-T {Core start-up: START stays high until Q1 carries about a quarter of its current} -600 -80 0 0 0.35 0.35 {}
-C {sky130_fd_pr/pnp_05v5.sym} 0 600 0 0 {name=QR model=pnp_05v5_W0p68L0p68 m=1 spiceprefix=X}
+T {Core start-up: START stays high until Q1 carries the current of QR, about an eighth of its own at tt} -600 -80 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pnp_05v5.sym} 0 600 0 0 {name=QR model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l7 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l9 sig_type=std_logic lab=VSS}
-T {small unit at 26 nA: VR is 40 mV or more below VA once started} 60 580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MR L=16 W=0.42 nf=1 mult=1
+T {same unit as Q1 at 0.47 uA: VR is 40 mV or more below VA once started} 60 580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MR L=2 W=0.94 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -25,8 +25,8 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l10 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l11 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l12 sig_type=std_logic lab=VDDI}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l13 sig_type=std_logic lab=VDDI}
-T {long device, about 26 nA from the bias unit} 60 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 300 0 0 {name=MA L=2 W=4 nf=1 mult=1
+T {0.47 uA from the bias unit, at its L} 60 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 300 0 0 {name=MA L=2 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -35,8 +35,8 @@ C {devices/lab_pin.sym} 520 270 0 1 {name=l14 sig_type=std_logic lab=CO}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l15 sig_type=std_logic lab=VA}
 C {devices/lab_pin.sym} 520 330 0 1 {name=l16 sig_type=std_logic lab=CT}
 C {devices/lab_pin.sym} 520 300 0 1 {name=l17 sig_type=std_logic lab=VSS}
-T {comparator pair, VA against VR; 8 um2 for an offset near 2 mV} 560 280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 300 0 0 {name=MB L=2 W=4 nf=1 mult=1
+T {comparator pair, VA against VR; 16 um2 for an offset near 1.4 mV} 560 280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 300 0 0 {name=MB L=2 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 880 300 0 0 {name=l19 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 920 330 0 1 {name=l20 sig_type=std_logic lab=CT}
 C {devices/lab_pin.sym} 920 300 0 1 {name=l21 sig_type=std_logic lab=VSS}
 T {matched to MA} 960 280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MC L=1 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MC L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -55,8 +55,8 @@ C {devices/lab_pin.sym} 920 30 0 1 {name=l22 sig_type=std_logic lab=CD}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l23 sig_type=std_logic lab=CD}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l24 sig_type=std_logic lab=VDDI}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l25 sig_type=std_logic lab=VDDI}
-T {mirror diode} 960 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MD L=1 W=1 nf=1 mult=1
+T {mirror diode, 16 um2: its offset counts at the input} 960 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MD L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

@@ -87,7 +87,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 150 0 0 {name=CC model=cap_mim_m3_1 W=22 
 C {devices/lab_pin.sym} 1400 120 0 1 {name=l37 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 1400 180 0 1 {name=l38 sig_type=std_logic lab=VREF}
 T {about 1 pF: crossover near 1 MHz with feedback 0.09; top plate on CZ} 1460 130 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 450 0 0 {name=MZ L=2.2 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 450 0 0 {name=MZ L=2.2 W=1.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -95,8 +95,8 @@ model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 420 0 1 {name=l39 sig_type=std_logic lab=CZ}
 C {devices/lab_pin.sym} 1380 450 0 0 {name=l40 sig_type=std_logic lab=VGZ}
 C {devices/lab_pin.sym} 1420 480 0 1 {name=l41 sig_type=std_logic lab=OUT1}
-C {devices/lab_pin.sym} 1420 450 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {triode nulling device, RZ about 75 kohm, 1/RZ tracks gm6} 1460 430 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1420 450 0 1 {name=l42 sig_type=std_logic lab=OUT1}
+T {triode nulling device, RZ near 15/gm6 at every corner; deep n-well, body on OUT1} 1460 430 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 0 0 0 {name=M10 L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -107,7 +107,7 @@ C {devices/lab_pin.sym} 1880 0 0 0 {name=l44 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1920 -30 0 1 {name=l45 sig_type=std_logic lab=VDDI}
 C {devices/lab_pin.sym} 1920 0 0 1 {name=l46 sig_type=std_logic lab=VDDI}
 T {copy of M6 at its current density (1 uA): X sits at OUT1 level} 1960 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 300 0 0 {name=M11 L=4 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 300 0 0 {name=M11 L=4 W=1.68 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -115,8 +115,8 @@ model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 270 0 1 {name=l47 sig_type=std_logic lab=VGZ}
 C {devices/lab_pin.sym} 1880 300 0 0 {name=l48 sig_type=std_logic lab=VGZ}
 C {devices/lab_pin.sym} 1920 330 0 1 {name=l49 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 1920 300 0 1 {name=l50 sig_type=std_logic lab=VSS}
-T {copy of MZ, diode at 1 uA: gives MZ gate} 1960 280 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1920 300 0 1 {name=l50 sig_type=std_logic lab=X}
+T {copy of MZ, diode at 1 uA: gives MZ gate; deep n-well, body on X, so M12 keeps 0.25 V at ff_hot} 1960 280 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=M12 L=2 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
