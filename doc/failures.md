@@ -27,10 +27,10 @@ The first corestart biased its reference PNP at about 60 nA, which put VR only 1
 Using the beta multiplier's own diodes as NBIAS and PBIAS put their load inside the loop, and settling at ss_cold took 0.8 us with 0.5 pF. The core now runs at 0.25 uA with four-times copies feeding separate diodes. The start-up kick node was reset to VSS in power-down, so a short PD pulse with no VDDI edge left the reference off. It is now preset to VDDI in power-down.
 
 ## Nulling replica out of headroom when hot
-With MZ and M11 as nfet_01v8_lvt devices with their bodies at VSS, MZ's gate sat about 0.85 V above OUT1, and at ff_hot only 45 mV was left across M12, which then fed M11 half of its current. RZ times gm6 was 21 at ss_cold, 25 at tt and 51 at ff_hot, so the zero moved by more than a factor of two. MZ and M11 are now in deep n-well with their bodies on their sources, and M11 is four times wider with MZ widened to match, which leaves M12 a quarter of a volt and keeps RZ times gm6 within about 10 % over the corners.
+With MZ and M11 as nfet_01v8_lvt devices with their bodies at VSS, MZ's gate sat about 0.85 V above OUT1, and at ff_hot only 45 mV was left across M12, which then fed M11 half of its current. RZ times gm6 was 21 at ss_cold, 25 at tt and 51 at ff_hot, so the zero moved by more than a factor of two. MZ and M11 are now in deep n-well with their bodies on their sources, and M11 is four times wider with MZ widened to match, which leaves M12 a quarter of a volt. The loop bench now reads RZ times gm6 between 14.0 and 17.0 over the three corners and codes 0, 16 and 31.
 
 ## Start-up comparator margin when cold
-The comparator compared VA with a small PNP fed 26 nA from a long device. At -40 C the margin was 26 mV against an offset of about 7.7 mV (1 sigma), because Q1's current drops faster than that feed when cold and the small PNP has a different model card. The reference PNP is now the same unit as Q1, fed 0.47 uA from a device at the bias unit's L, and the comparator's pair and mirror are 16 um2 per device.
+The comparator compared VA with a small PNP fed 26 nA from a long device. At -40 C the margin was 26 mV against an offset of about 7.7 mV (1 sigma), because Q1's current drops faster than that feed when cold and the small PNP has a different model card. The reference PNP is now the same unit as Q1, fed 0.47 uA from a device at the bias unit's L, and the comparator's pair and mirror are 16 um2 per device. The loop bench reads a margin (VA - VR) of 24.9 mV at ss_cold, 41.6 mV at tt and 61.5 mV at ff_hot, against an offset that the kit's mismatch terms put near 3.3 mV (1 sigma), most of it from the feed device.
 
 ## Open: VREF overshoots at wake-up
 The wake bench meets its row (1.35 to 1.71 us), but VREF rises to 1.77 V at tt, 1.60 V at ss_cold and 1.94 V at ff_hot before it settles. A transient at tt with the inner nodes saved shows two fast rises. In power-down VDDI is at 0 V and so is OUT1, the gate of M6. When the header restores VDDI, OUT1 is coupled up to only about 0.5 V, so M6 charges VREF to 0.6 V within 50 ns and pulls VDDI down to 1.59 V. Later, once the PNPs conduct and VA exceeds the tap, the input pair and START pull OUT1 down to 0.38 V, and VREF goes from 0.85 to 1.55 V in about 20 ns, far faster than the 7 V/us that the Miller path through MZ and Cc should allow. In that rise M6 draws about 400 uA, VDDI sags by 0.19 V across the header, VGZ falls with VDDI, and MZ saturates at a few microamps, so Cc cannot hold OUT1. Two trials left the peak unchanged: anti-parallel diodes across MZ, and a PMOS that held OUT1 at VDDI until the bias lines ran (the bias lines come up within 10 ns, so it let go at once). The next step is to limit M6's current during start-up.
