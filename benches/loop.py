@@ -1,14 +1,23 @@
-"""Loop bench: phase margin of the bandgap loop broken at VREF, codes 0, 16 and 31."""
+"""Loop bench: phase margin of the bandgap loop broken at VREF, codes 0, 16 and 31.
+
+It also prints where the nulling zero sits against the output pole
+(measure/nulling.py) and the start-up comparator's margin VA - VR.
+"""
 
 import re
 import sys
 
 from measure import MeasureError
+from measure import nulling
 from measure.loop import read_run, worst_margin
 
 from . import deck
 
 CODES = (0, 16, 31)
+# the amplifier's first-stage output, the gate of M6
+OUT1 = "xdut.xamp.out1"
+# well below the nulling branch's own corner 1/(2 pi Cc RZ), near 3 MHz
+ADMITTANCE_HZ = 100e3
 
 
 def broken_assembly():
@@ -25,22 +34,62 @@ def injection_runs(code, vdd):
     """Double injection at the break: vref on the amplifier side with the load, vref_core on the core side."""
     name = f"code{code}"
     analysis = f"""
-let rz_gm6 = @m.xdut.xamp.xm6.msky130_fd_pr__pfet_01v8[gm] / @m.xdut.xamp.xmz.msky130_fd_pr__nfet_01v8_lvt[gds]
+let gm6 = @m.xdut.xamp.xm6.msky130_fd_pr__pfet_01v8[gm]
+let gz = @m.xdut.xamp.xmz.msky130_fd_pr__nfet_01v8_lvt[gds]
+let cc = @c.xdut.xamp.xcc.c1[capacitance]
+let rz_gm6 = gm6 / gz
 let start_margin = (v(xdut.va) - v(xdut.xstart.vr)) * 1e3
-print rz_gm6 start_margin
+print gm6 gz cc rz_gm6 start_margin
 ac dec 20 100 100meg
 wrdata {name}_voltage.dat v(vref) v(vref_core) i(Vinj)
 alter Vinj ac = 0
 alter Iinj ac = 1
 ac dec 20 100 100meg
 wrdata {name}_current.dat v(vref) v(vref_core) i(Vinj)
+alter Iinj ac = 0
+alter CG2 = 1
+alter I1 ac = 1
+ac lin 1 {ADMITTANCE_HZ:g} {ADMITTANCE_HZ:g}
+let y1_re = real(1 / v({OUT1}))
+let y1_im = imag(1 / v({OUT1}))
+print y1_re y1_im
+alter CG2 = 1e-18
+alter CG1 = 1
+alter I1 ac = 0
+alter Iinj ac = 1
+ac lin 1 {ADMITTANCE_HZ:g} {ADMITTANCE_HZ:g}
+let y2_re = real(1 / v(vref))
+let y2_im = imag(1 / v(vref))
+print y2_re y2_im
 """
-    injection = "Vinj vref_core vref dc 0 ac 1\nIinj 0 vref dc 0 ac 0"
+    # the admittance runs hold one node at AC ground with 1 F, which the
+    # loop runs see as 1e-18 F, and drive the other with a test current
+    injection = "\n".join(["Vinj vref_core vref dc 0 ac 1", "Iinj 0 vref dc 0 ac 0", f"CG1 {OUT1} 0 1e-18",
+                           "CG2 vref 0 1e-18", f"I1 0 {OUT1} dc 0 ac 0"])
     values = deck.linear_run(name, f"Matrim loop gain at code {code}", code, vdd, analysis, extra=injection,
                              ports="vref vref_core", assembly=broken_assembly())
     folder = deck.run_folder()
-    extras = (values.get("rz_gm6", [float("nan")])[-1], values.get("start_margin", [float("nan")])[-1])
+    extras = (values.get("rz_gm6", [float("nan")])[-1], values.get("start_margin", [float("nan")])[-1],
+              nulling_ratio(name, values))
     return read_run(folder / f"{name}_voltage.dat", folder / f"{name}_current.dat"), extras
+
+
+def nulling_ratio(name, values):
+    """z / p2 from gm6, RZ and Cc at the operating point and the node capacitances of OUT1 and VREF."""
+    try:
+        gm6, gz, cc = (values[key][-1] for key in ("gm6", "gz", "cc"))
+        y1, y2 = (complex(values[f"{node}_re"][-1], values[f"{node}_im"][-1]) for node in ("y1", "y2"))
+    except KeyError as missing:
+        raise deck.BenchError(f"{name}: the run printed no {missing}") from None
+    if not gz > 0:
+        raise deck.BenchError(f"{name}: MZ conducts nothing (gds {gz:g} S)")
+    rz = 1 / gz
+    try:
+        c1 = nulling.node_capacitance(ADMITTANCE_HZ, y1, cc, rz)
+        c2 = nulling.node_capacitance(ADMITTANCE_HZ, y2, cc, rz)
+        return nulling.zero_pole_ratio(gm6, rz, cc, c1, c2)
+    except MeasureError as error:
+        raise deck.BenchError(f"{name}: {error}") from None
 
 
 def measure():
@@ -50,10 +99,12 @@ def measure():
         margin_deg, crossover = worst_margin(list(runs))
     except MeasureError as error:
         raise deck.BenchError(str(error)) from None
-    rz_gm6 = [value for value, _ in extras]
-    # Nulling near the output pole needs RZ gm6 = (Cc + C1)(Cc + C2)/Cc^2, about 15 here
+    rz_gm6 = [value for value, _, _ in extras]
+    ratios = [ratio for _, _, ratio in extras]
+    # Nulling on the output pole needs RZ gm6 = (Cc + C1)(Cc + C2)/Cc^2, about 14 here
     return {"pm_deg": margin_deg, "f_cross_hz": crossover, "rz_gm6_min": min(rz_gm6), "rz_gm6_max": max(rz_gm6),
-            "start_margin_mv": min(margin for _, margin in extras)}
+            "zero_pole_min": min(ratios), "zero_pole_max": max(ratios),
+            "start_margin_mv": min(margin for _, margin, _ in extras)}
 
 
 if __name__ == "__main__":

@@ -5,11 +5,12 @@ The plan was reviewed before any design work by readers who had only the
 specification, the locked limits, the plan and the tool notes. Each worked
 concrete cases through it by hand from the kit's model files and ran no
 simulation. The table keeps each fault that they showed, its severity, the fix
-now in the design, and the bench, test or run that covers it. A case of the
-second review, read from the plan and the specification alone, is the last
-row. A later reader checked the plan as changed during the first cut, with
-the kit's models and short device runs, and rows 15 to 17 are that review's
-findings. Coverage marked *pending* is listed in ``signoff/pending``.
+now in the design, and the bench, test or run that covers it. Rows 14, 18
+and 19 are the cases of a second review, read from the plan and the
+specification alone. A later reader checked the plan as changed during the
+first cut, with the kit's models and short device runs, and rows 15 to 17 are
+that review's findings. Coverage marked *pending* is listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -47,9 +48,9 @@ findings. Coverage marked *pending* is listed in ``signoff/pending``.
        below about 0.63 V at ss_cold. A 1 uA kick takes 3 us to get there,
        and a short PD pulse leaves the start-up disarmed.
      - blocks wake-up
-     - START is released on current: a comparator holds it high until VA
-       exceeds the VBE of a small PNP biased at the current density of Q1 at
-       about a quarter of its current. The comparator runs whenever VDDI is
+     - START is released on Q1's conduction: a comparator holds it high
+       until VA exceeds the VBE of a reference PNP of Q1's unit, fed from the
+       bias unit with about an eighth of Q1's current at tt (row 16). The comparator runs whenever VDDI is
        up, so it re-arms on every PD release, and PD pulls VREF to 0 V.
      - ``wake`` at every corner; the 30 ns PD pulse at ss_cold and wake on
        mismatch samples are *pending*
@@ -82,9 +83,10 @@ findings. Coverage marked *pending* is listed in ``signoff/pending``.
      - Nulling moves the margin only from about 79 to 86 deg, so a fault that
        shorts MZ passes. The plan's RZ formula ignored C1.
      - planted fault not caught
-     - The nulling fault opens MZ (gate at its off rail), which leaves Cc
-       disconnected. RZ = (Cc + C1)(Cc + C2)/(Cc^2 gm6).
-     - *pending*: the ``[[fault]]`` on phase_margin
+     - RZ = (Cc + C1)(Cc + C2)/(Cc^2 gm6). The zero's place has rows of its
+       own, and the planted nulling fault is caught by them (row 18).
+     - ``loop`` (zero_pole_low, zero_pole_high); the ``[[fault]]``
+       nulling_gate_at_vddi
    * - 8
      - At ss_cold a gm1 of 38 uS with 1.13 pF leaves 33 dB of loop gain at
        10 kHz, so PSRR is 33 to 34 dB against 30 dB.
@@ -167,3 +169,32 @@ findings. Coverage marked *pending* is listed in ``signoff/pending``.
      - A project row holds the trim model's prediction of VREF at every
        code, fitted on the sweep's code 16, to the transistor trim sweep.
      - ``trimsweep`` at every corner (trim_prediction, at most 0.5 mV)
+   * - 18
+     - No row checks that the zero sits on the output pole. With MZ's gate
+       on VDDI, RZ falls to about 3/gm6 and the zero moves far from p2, yet
+       the phase margin still clears 55 deg and no other row moves much. A
+       fault that opens Cc tests the Miller capacitor, not the zero.
+     - hides failures
+     - The loop bench takes gm6, RZ and Cc from the operating point and C1
+       and C2 from AC node admittances, and two project rows hold z/p2 to
+       0.7 to 1.3 at every corner and code 0, 16 and 31. The planted fault
+       ties MZ's gate to VDDI: at tt the margin is still 58.4 deg while z/p2
+       is 5.7 to 6.9.
+     - ``loop`` at every corner (zero_pole_low, zero_pole_high); the
+       ``[[fault]]`` nulling_gate_at_vddi; ``tests/test_measure_nulling.py``.
+       Measured on the schematic until the amplifier is drawn and extracted
+   * - 19
+     - The plan released START when a mirror of the Q1 branch reached a
+       quarter of its current, but RP carries that current while both PNPs
+       are off (VA near 0.48 V), so the amplifier's offset decides the
+       direction and VREF can hang near 0.6 V. The branch has no MOS device to
+       mirror, and Q1's collector is the substrate.
+     - blocks start-up
+     - Already changed in the first cut (row 3): START is released when VA
+       exceeds the VBE of a reference PNP of Q1's unit. With the amplifier's
+       offset forced to +-3.5 and +-8 mV, the wake deck at ss_cold settles to
+       1.24, 1.16, 1.29 and 1.10 V, and the ramp deck at ss_cold with +-8 mV
+       to 1.29 and 1.10 V (VA 0.83 and 0.82 V), one run each on the decks of
+       commit 69a29b0, not kept in CI.
+     - ``trimfar`` at every corner wakes the core with +-3.5 mV at 27 C;
+       the runs at ss_cold above

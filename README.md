@@ -34,29 +34,31 @@ The error amplifier's output is the reference. It drives two resistor branches i
 
 ## Results
 
-All figures below are from the schematic (no block is drawn yet), from one `signoff run signoff/matrim.toml` on commit b94e212. That run took 3 min 3 s of wall time on 8 cores and 22 min 39 s of CPU time (user), against the 30 minutes that CI aims at.
+All figures below are from the schematic (no block is drawn yet), from one `signoff run signoff/matrim.toml` on commit 69a29b0 (run on 2026-12-25). That run took 2 min 3 s of wall time on 8 cores and 15 min 31 s of CPU time (user and system, from `/usr/bin/time -v`), against the 30 minutes that CI aims at.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
 | Untrimmed VREF at code 16, tt (function_typical) | 1.19 to 1.21 V | 1.2005 V | tt | schematic |
 | Untrimmed VREF at code 16, every corner (function_corners) | 1.15 to 1.25 V | 1.1956 to 1.2012 V | ff_hot | schematic |
-| Supply current (supply_current) | at most 40 uA | 27.0 uA | tt | schematic |
+| Supply current (supply_current) | at most 40 uA | 27.7 uA | tt | schematic |
 | Error after trim, 10 samples, 1.62 to 1.98 V, 27 C (vref_trimmed) | at most 4 mV | 2.39 mV | ff_hot, 1.62 V, sample 7 | schematic |
 | Tempco after trim, box method, -40 to 105 C (tempco) | at most 80 ppm/C | 35.7 ppm/C | ss_cold | schematic |
 | Trim range down, code 16 to 0, 27 C (trim_range_down) | at least 62 mV | 70.3 mV | ss_cold | schematic |
 | Trim range up, code 16 to 31, 27 C (trim_range_up) | at least 62 mV | 65.0 mV | ss_cold | schematic |
 | Largest step, 27 C (trim_step_max) | at most 5 mV | 4.44 mV | ff_hot | schematic |
 | Smallest step, 27 C (trim_step_min) | at least 3 mV | 4.30 mV | ss_cold | schematic |
-| Wake-up to 0.1 %, 10 pF (wake_up) | at most 4 us | 1.71 us | ff_hot | schematic |
-| Phase margin, codes 0, 16 and 31 (phase_margin) | at least 55 deg | 68.6 deg | ff_hot | schematic |
-| PSRR at 10 kHz (psrr) | at least 30 dB | 38.7 dB | ss_cold | schematic |
+| Wake-up to 0.1 %, 10 pF (wake_up) | at most 4 us | 1.39 us | ss_cold | schematic |
+| Phase margin, codes 0, 16 and 31 (phase_margin) | at least 55 deg | 65.2 deg | ss_cold | schematic |
+| PSRR at 10 kHz (psrr) | at least 30 dB | 38.6 dB | ss_cold | schematic |
 | VREF after a 100 us supply ramp (startup) | 1.15 to 1.25 V | 1.1956 V | ff_hot | schematic |
 | Power-down current, 105 C, 1.98 V (pd_current) | at most 300 nA | 0.033 nA | ff corner | schematic |
 | Noise at 1 kHz, stretch row (noise) | at most 1 uV/rtHz | 1.48 uV/rtHz, missed | tt | schematic |
 | Model against transistors (model_agreement) | at most 1 mV | not built | tt | pending |
 | Trim of parts 40 mV off centre, project row (trim_far_parts) | at most 4 mV | 2.31 mV | ff_hot | schematic |
+| Trim model against the transistor sweep, every code, project row (trim_prediction) | at most 0.5 mV | 0.27 mV | ss_cold | schematic |
+| Nulling zero over output pole, codes 0, 16 and 31, project rows (zero_pole_low, zero_pole_high) | 0.7 to 1.3 | ZPRANGE | ZPCORNER | schematic |
 
-The power-down current comes straight from the kit's device models, which do not model the n-well to substrate diode of the header, so it is a lower bound. VREF overshoots during wake-up (to 1.6 to 1.94 V before it settles), which `doc/failures.md` explains. The noise row is a stretch row and gates nothing. The model agreement row waits for the Python model, which is listed in `signoff/pending` with the other parts not yet built (the erramp layout, the three planted faults and the datasheet).
+The power-down current comes straight from the kit's device models, which do not model the n-well to substrate diode of the header, so it is a lower bound. VREF overshoots during wake-up (to 1.59 V at ss_cold, 1.77 V at tt and 1.92 V at ff_hot in this run's wake transients, before it settles), which `doc/failures.md` explains; it is on the pending list. The loop bench also prints RZ times gm6 (RZGM6) and the start-up comparator's margin VA - VR (MARGINS), which are not rows. The zero-to-pole rows take C1 and C2 from AC node admittances of the schematic with its estimated wire loads; they move to the extracted amplifier once it is drawn. One planted fault runs with every sign-off: MZ's gate tied to VDDI (`tests/cases/faults/nulling_gate_at_vddi.patch`), which zero_pole_high must catch, since the phase margin still clears 55 deg with it. The noise row is a stretch row and gates nothing. The model agreement row waits for the Python model, which is listed in `signoff/pending` with the other parts not yet built (the erramp layout, the other two planted faults and the datasheet).
 
 ## Using it
 
