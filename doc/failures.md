@@ -33,4 +33,4 @@ With MZ and M11 as nfet_01v8_lvt devices with their bodies at VSS, MZ's gate sat
 The comparator compared VA with a small PNP fed 26 nA from a long device. At -40 C the margin was 26 mV against an offset of about 7.7 mV (1 sigma), because Q1's current drops faster than that feed when cold and the small PNP has a different model card. The reference PNP is now the same unit as Q1, fed 0.47 uA from a device at the bias unit's L, and the comparator's pair and mirror are 16 um2 per device. The loop bench reads a margin (VA - VR) of 24.9 mV at ss_cold, 41.6 mV at tt and 61.5 mV at ff_hot, against an offset that the kit's mismatch terms put near 3.3 mV (1 sigma), most of it from the feed device.
 
 ## Open: VREF overshoots at wake-up
-The wake bench meets its row (1.01 to 1.39 us in the signoff run on 69a29b0), but in that run's wake transients VREF rises to 1.77 V at tt, 1.59 V at ss_cold and 1.92 V at ff_hot before it settles. A transient at tt with the inner nodes saved shows two fast rises. In power-down VDDI is at 0 V and so is OUT1, the gate of M6. When the header restores VDDI, OUT1 is coupled up to only about 0.5 V, so M6 charges VREF to 0.6 V within 50 ns and pulls VDDI down to 1.59 V. Later, once the PNPs conduct and VA exceeds the tap, the input pair and START pull OUT1 down to 0.38 V, and VREF goes from 0.85 to 1.55 V in about 20 ns, far faster than the 7 V/us that the Miller path through MZ and Cc should allow. In that rise M6 draws about 400 uA, VDDI sags by 0.19 V across the header, VGZ falls with VDDI, and MZ saturates at a few microamps, so Cc cannot hold OUT1. Two trials left the peak unchanged: anti-parallel diodes across MZ, and a PMOS that held OUT1 at VDDI until the bias lines ran (the bias lines come up within 10 ns, so it let go at once). The next step is to limit M6's current during start-up.
+The wake bench meets its row (1.01 to 1.39 us in the signoff run on 4649989), but in that run's wake transients VREF rises to 1.77 V at tt, 1.59 V at ss_cold and 1.92 V at ff_hot before it settles. A transient at tt with the inner nodes saved shows two fast rises. In power-down VDDI is at 0 V and so is OUT1, the gate of M6. When the header restores VDDI, OUT1 is coupled up to only about 0.5 V, so M6 charges VREF to 0.6 V within 50 ns and pulls VDDI down to 1.59 V. Later, once the PNPs conduct and VA exceeds the tap, the input pair and START pull OUT1 down to 0.38 V, and VREF goes from 0.85 to 1.55 V in about 20 ns, far faster than the 7 V/us that the Miller path through MZ and Cc should allow. In that rise M6 draws about 400 uA, VDDI sags by 0.19 V across the header, VGZ falls with VDDI, and MZ saturates at a few microamps, so Cc cannot hold OUT1. Two trials left the peak unchanged: anti-parallel diodes across MZ, and a PMOS that held OUT1 at VDDI until the bias lines ran (the bias lines come up within 10 ns, so it let go at once). The next step is to limit M6's current during start-up.
