@@ -7,8 +7,7 @@ It also prints where the nulling zero sits against the output pole
 import re
 import sys
 
-from measure import MeasureError
-from measure import nulling
+from measure import MeasureError, nulling
 from measure.loop import read_run, worst_margin
 
 from . import deck
@@ -37,9 +36,8 @@ def injection_runs(code, vdd):
 let gm6 = @m.xdut.xamp.xm6.msky130_fd_pr__pfet_01v8[gm]
 let gz = @m.xdut.xamp.xmz.msky130_fd_pr__nfet_01v8_lvt[gds]
 let cc = @c.xdut.xamp.xcc.c1[capacitance]
-let rz_gm6 = gm6 / gz
 let start_margin = (v(xdut.va) - v(xdut.xstart.vr)) * 1e3
-print gm6 gz cc rz_gm6 start_margin
+print gm6 gz cc start_margin
 ac dec 20 100 100meg
 wrdata {name}_voltage.dat v(vref) v(vref_core) i(Vinj)
 alter Vinj ac = 0
@@ -69,15 +67,17 @@ print y2_re y2_im
     values = deck.linear_run(name, f"Matrim loop gain at code {code}", code, vdd, analysis, extra=injection,
                              ports="vref vref_core", assembly=broken_assembly())
     folder = deck.run_folder()
-    extras = (values.get("rz_gm6", [float("nan")])[-1], values.get("start_margin", [float("nan")])[-1],
-              nulling_ratio(name, values))
-    return read_run(folder / f"{name}_voltage.dat", folder / f"{name}_current.dat"), extras
+    return read_run(folder / f"{name}_voltage.dat", folder / f"{name}_current.dat"), small_signal(name, values)
 
 
-def nulling_ratio(name, values):
-    """z / p2 from gm6, RZ and Cc at the operating point and the node capacitances of OUT1 and VREF."""
+def small_signal(name, values):
+    """RZ gm6, the start-up comparator's margin and z / p2 from the values that one run printed.
+
+    z / p2 takes gm6, RZ and Cc at the operating point and the node
+    capacitances of OUT1 and VREF from the admittance runs.
+    """
     try:
-        gm6, gz, cc = (values[key][-1] for key in ("gm6", "gz", "cc"))
+        gm6, gz, cc, start_margin = (values[key][-1] for key in ("gm6", "gz", "cc", "start_margin"))
         y1, y2 = (complex(values[f"{node}_re"][-1], values[f"{node}_im"][-1]) for node in ("y1", "y2"))
     except KeyError as missing:
         raise deck.BenchError(f"{name}: the run printed no {missing}") from None
@@ -87,9 +87,10 @@ def nulling_ratio(name, values):
     try:
         c1 = nulling.node_capacitance(ADMITTANCE_HZ, y1, cc, rz)
         c2 = nulling.node_capacitance(ADMITTANCE_HZ, y2, cc, rz)
-        return nulling.zero_pole_ratio(gm6, rz, cc, c1, c2)
+        ratio = nulling.zero_pole_ratio(gm6, rz, cc, c1, c2)
     except MeasureError as error:
         raise deck.BenchError(f"{name}: {error}") from None
+    return {"rz_gm6": gm6 * rz, "start_margin_mv": start_margin, "zero_pole": ratio}
 
 
 def measure():
@@ -99,12 +100,13 @@ def measure():
         margin_deg, crossover = worst_margin(list(runs))
     except MeasureError as error:
         raise deck.BenchError(str(error)) from None
-    rz_gm6 = [value for value, _, _ in extras]
-    ratios = [ratio for _, _, ratio in extras]
+    def over_codes(key):
+        return [extra[key] for extra in extras]
     # Nulling on the output pole needs RZ gm6 = (Cc + C1)(Cc + C2)/Cc^2, about 14 here
-    return {"pm_deg": margin_deg, "f_cross_hz": crossover, "rz_gm6_min": min(rz_gm6), "rz_gm6_max": max(rz_gm6),
-            "zero_pole_min": min(ratios), "zero_pole_max": max(ratios),
-            "start_margin_mv": min(margin for _, margin, _ in extras)}
+    return {"pm_deg": margin_deg, "f_cross_hz": crossover,
+            "rz_gm6_min": min(over_codes("rz_gm6")), "rz_gm6_max": max(over_codes("rz_gm6")),
+            "zero_pole_min": min(over_codes("zero_pole")), "zero_pole_max": max(over_codes("zero_pole")),
+            "start_margin_mv": min(over_codes("start_margin_mv"))}
 
 
 if __name__ == "__main__":

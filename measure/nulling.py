@@ -32,11 +32,15 @@ def branch_capacitance(frequency, cc, rz):
     return cc / (1 + product * product)
 
 
-def node_capacitance(frequency, admittance, cc, rz):
-    """A node's capacitance from its admittance with the far end of the Cc branch at AC ground."""
-    for name, value in (("frequency", frequency), ("Cc", cc), ("RZ", rz)):
+def _require_positive(**values):
+    for name, value in values.items():
         if not (math.isfinite(value) and value > 0):
             raise MeasureError(f"{name} must be a positive number, not {value!r}")
+
+
+def node_capacitance(frequency, admittance, cc, rz):
+    """A node's capacitance from its admittance with the far end of the Cc branch at AC ground."""
+    _require_positive(frequency=frequency, Cc=cc, RZ=rz)
     admittance = complex(admittance)
     if not (math.isfinite(admittance.real) and math.isfinite(admittance.imag)):
         raise MeasureError(f"admittance {admittance!r} is not a number")
@@ -49,9 +53,7 @@ def node_capacitance(frequency, admittance, cc, rz):
 
 def zero_pole_ratio(gm6, rz, cc, c1, c2):
     """z / p2 for the values above; negative when the zero is in the right half-plane."""
-    for name, value in (("gm6", gm6), ("RZ", rz), ("Cc", cc), ("C1", c1), ("C2", c2)):
-        if not (math.isfinite(value) and value > 0):
-            raise MeasureError(f"{name} must be a positive number, not {value!r}")
+    _require_positive(gm6=gm6, RZ=rz, Cc=cc, C1=c1, C2=c2)
     excess = gm6 * rz - 1
     if excess == 0:
         return math.inf

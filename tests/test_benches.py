@@ -3,7 +3,7 @@
 import pytest
 
 from benches import deck
-from benches.loop import broken_assembly
+from benches.loop import broken_assembly, small_signal
 from benches.trimfar import offset_assembly
 
 
@@ -85,3 +85,33 @@ def test_transforms_fail_on_a_garbled_assembly(monkeypatch, tmp_path):
         broken_assembly()
     with pytest.raises(deck.BenchError):
         offset_assembly(3.5)
+
+
+def loop_values(**changes):
+    """Values as the loop run prints them, at about the tt operating point."""
+    values = {"gm6": [258.7e-6], "gz": [17.78e-6], "cc": [0.981e-12], "start_margin": [41.6],
+              "y1_re": [4.2e-7], "y1_im": [7.708e-7], "y2_re": [2.1e-5], "y2_im": [7.037e-6]}
+    values.update(changes)
+    return values
+
+
+def test_loop_small_signal_known_values():
+    print("reading one loop run's small-signal values")
+    found = small_signal("code16", loop_values())
+    assert found["rz_gm6"] == pytest.approx(258.7 / 17.78, rel=1e-9)
+    assert found["start_margin_mv"] == 41.6
+    # C1 about 0.247 pF and C2 about 10.22 pF put the zero near the pole
+    assert found["zero_pole"] == pytest.approx(0.98, abs=0.02)
+
+
+@pytest.mark.parametrize("missing", ["gm6", "gz", "cc", "start_margin", "y1_im", "y2_re"])
+def test_loop_small_signal_fails_on_a_missing_value(missing):
+    values = loop_values()
+    del values[missing]
+    with pytest.raises(deck.BenchError):
+        small_signal("code16", values)
+
+
+def test_loop_small_signal_fails_with_mz_off():
+    with pytest.raises(deck.BenchError):
+        small_signal("code16", loop_values(gz=[0.0]))
