@@ -7,7 +7,7 @@ PYTHON ?= /usr/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists main test pytest signoff pending ladder clean
+.PHONY: all netlists main test pytest signoff pending ladder crossings clean
 
 all: main
 
@@ -34,6 +34,10 @@ signoff: netlists
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# Crossings of the specification's ranges, outside CI; writes doc/crossings.md
+crossings: netlists
+	$(PYTHON) crossings/run.py
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

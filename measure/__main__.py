@@ -2,15 +2,15 @@
 
 import sys
 
-from . import loop, settling, tempco
+from . import loop, peak, settling, tempco
 
-COMMANDS = {"tempco": tempco.main, "settling": settling.main, "loop": loop.main}
+COMMANDS = {"tempco": tempco.main, "settling": settling.main, "loop": loop.main, "peak": peak.main}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not argv or argv[0] not in COMMANDS:
-        print("usage: python3 -m measure {tempco,settling,loop} RECORD ...", file=sys.stderr)
+        print("usage: python3 -m measure {tempco,settling,loop,peak} RECORD ...", file=sys.stderr)
         return 2
     return COMMANDS[argv[0]](argv[1:])
 
