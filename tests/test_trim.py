@@ -11,8 +11,8 @@ import pytest
 
 from trim import TrimError
 from trim.core import operating_point
-from trim.netlist import load_network, xhigh_po_ohms
-from trim.procedure import TARGET_V, choose, fit_offset, nominal_table, predict
+from trim.netlist import high_po_ohms, load_network, xhigh_po_ohms
+from trim.procedure import TARGET_V, UntrimmableError, choose, error_bound, fit_offset, nominal_table, predict
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "trim_netlists"
@@ -29,16 +29,16 @@ def network():
 def hand_values():
     """Branch values of the test netlists by series and parallel sums."""
     unit = xhigh_po_ohms(5.73, 1.8)
-    shunt = 1.0 / (1.0 / (xhigh_po_ohms(1.41, 2.1) / 2) + 1.0 / (31 * unit))
-    top = xhigh_po_ohms(0.35, 8.0)
-    bottom = xhigh_po_ohms(1.41, 4.12)
+    shunt = 1.0 / (1.0 / (high_po_ohms(2.85, 26.4) / 2) + 1.0 / (31 * unit))
+    top = high_po_ohms(1.41, 254.08)
+    bottom = high_po_ohms(1.41, 25.43)
     total = top + shunt + bottom
     alpha = np.array([(bottom + (31 - code) / 31 * shunt) / total for code in range(32)])
     return {
-        "ra": 2 * xhigh_po_ohms(0.35, 4.08),
-        "rp1": xhigh_po_ohms(0.35, 32.65),
+        "ra": 2 * high_po_ohms(1.41, 128.54),
+        "rp1": high_po_ohms(0.35, 240.87),
         "rb": total,
-        "rp2": xhigh_po_ohms(0.35, 30.18),
+        "rp2": high_po_ohms(0.35, 222.56),
         "alpha": alpha,
     }
 
@@ -78,6 +78,22 @@ def test_resistance_formula_matches_ngspice():
     print("checking res_xhigh_po_0p35 against ngspice readings")
     assert xhigh_po_ohms(0.35, 3.5) == pytest.approx(25.56e3, rel=5e-3)
     assert xhigh_po_ohms(0.35, 35) == pytest.approx(257.9e3, rel=5e-3)
+
+
+def test_high_po_formula_matches_ngspice():
+    # ngspice readings of single res_high_po devices at tt
+    print("checking res_high_po against ngspice readings at 27, -40 and 105 C")
+    assert high_po_ohms(1.41, 100) == pytest.approx(23308.6, rel=1e-4)
+    assert high_po_ohms(0.35, 100) == pytest.approx(100457.5, rel=1e-4)
+    assert high_po_ohms(2.85, 40) == pytest.approx(4699.2, rel=1e-4)
+    assert high_po_ohms(1.41, 100, temp=-40) == pytest.approx(22650.2, rel=1e-4)
+    assert high_po_ohms(1.41, 100, temp=105) == pytest.approx(24394.1, rel=1e-4)
+
+
+@pytest.mark.parametrize("width, length", [(0.0, 10.0), (1.41, 0.0), (1.41, -3.0)])
+def test_high_po_without_model_stops(width, length):
+    with pytest.raises(TrimError, match="no resistance model"):
+        high_po_ohms(width, length)
 
 
 def test_network_matches_hand_sums(network):
@@ -160,6 +176,69 @@ def test_offset_part_trimmed_where_table_misses(network, offset):
     assert abs(truth[table_code] - TARGET_V) > limit
 
 
+# refuse parts outside the trim range
+
+def range_edge(network, code, low, high):
+    """VREF at code 16 where the error left at code equals half the largest step plus 0.5 mV."""
+    sign = 1.0 if code == 0 else -1.0
+
+    def excess(measured):
+        predicted = predict(network, fit_offset(network, measured))
+        bound = 0.5 * np.max(np.diff(predicted)) + 0.5e-3
+        return sign * (predicted[code] - TARGET_V) - bound
+
+    return bisect(lambda measured: sign * excess(measured), low, high)
+
+
+@pytest.mark.parametrize("table", [[1.190, 1.194, 1.200], [1.200, 1.194, 1.190]])
+def test_bound_takes_the_largest_step(table):
+    print(f"bound of {table}")
+    assert error_bound(np.array(table)) == pytest.approx(3.5e-3, abs=1e-9)
+
+
+@pytest.fixture(scope="module")
+def edges(network):
+    top = range_edge(network, 0, 1.22, 1.35)
+    bottom = range_edge(network, 31, 1.05, 1.18)
+    print(f"trimmable from {bottom:.5f} to {top:.5f} V at code 16")
+    return bottom, top
+
+
+@pytest.mark.parametrize("vref, code", [(1.33, 0), (1.07, 31)])
+def test_far_part_is_refused(network, vref, code):
+    with pytest.raises(UntrimmableError, match=f"at code {code},"):
+        choose(network, vref)
+    result = run_trim("choose", "--vref", str(vref), "--netlists", str(CASES))
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "cannot be trimmed" in result.stderr
+
+
+@pytest.mark.parametrize("side", ["top", "bottom"])
+def test_part_just_inside_the_range_is_trimmed(network, edges, side):
+    bottom, top = edges
+    vref, code = (top - 0.2e-3, 0) if side == "top" else (bottom + 0.2e-3, 31)
+    chosen, predicted, _ = choose(network, vref)
+    print(f"{vref:.5f} V gets code {chosen}, {(predicted - TARGET_V) * 1e3:+.2f} mV")
+    assert chosen == code
+    result = run_trim("choose", "--vref", f"{vref:.6f}", "--netlists", str(CASES))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0] == f"code = {code}"
+
+
+@pytest.mark.parametrize("side", ["top", "bottom"])
+def test_part_just_outside_the_range_is_refused(network, edges, side):
+    bottom, top = edges
+    vref = top + 0.2e-3 if side == "top" else bottom - 0.2e-3
+    with pytest.raises(UntrimmableError):
+        choose(network, vref)
+    result = run_trim("choose", "--vref", f"{vref:.6f}", "--netlists", str(CASES))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "cannot be trimmed" in result.stderr
+
+
 # run the command line
 
 def test_choose_command_prints_code_and_error(network):
@@ -228,7 +307,8 @@ def broken_copy(tmp_path, name, old, new):
     ("core.spice", "XRP2 E2 VSS", "*XRP2 E2 VSS", "E2 to VSS"),
     ("core.spice", "XRB SBOT E2", "XRB SBOT E3", "E2"),
     ("core.spice", ".subckt core", ".subckt kernel", "no subckt core"),
-    ("core.spice", "L=32.65", "L=long", "cannot read"),
+    ("core.spice", "L=240.87", "L=long", "cannot read"),
+    ("core.spice", "res_high_po W=1.41", "res_high_po", "has no width"),
     ("ladder.spice", "XR6 T6 T7", "XR6 TX TY", "floating"),
     ("ladder.spice", "XR6 T6 T7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=1.8 mult=1 m=1\n"
                      "XR7 T8 T7 VSS sky130_fd_pr__res_xhigh_po_5p73 L=1.8 mult=1 m=1",

@@ -19,10 +19,26 @@ WIDTH_LOSS_UM = 0.056
 CROWDING_UM = 0.0672
 CROWDING_WIDTH_UM = 0.69
 
+# Nominal res_high_po values, typed in from the same models_resistors.spice
+# (subckt sky130_fd_pr__res_high_po) with sw_sky130_fd_pr__res_high_po_rs = 325
+# (parameters_res_nom.spice), sw_poly_head_res = 1 and sw_polycd = 0 (tt).
+# It has one head, rhead_ps / (weff + 0.1558), and a body whose tc1 and tc2
+# (tc1sky130_fd_pr__res_generic_pobody, tc2sky130_fd_pr__res_generic_pobody)
+# ngspice keeps, so the body is taken at the trim temperature.
+HIGH_SHEET_OHMS = 325.0
+HIGH_HEAD_OHMS = 345.8312
+HIGH_HEAD_WIDTH_UM = 0.1558
+HIGH_LENGTH_GAIN_UM = 0.247
+HIGH_WIDTH_LOSS_UM = 0.001
+HIGH_TC1 = 0.514e-3
+HIGH_TC2 = 0.122e-5
+HIGH_TNOM = 30.0
+TRIM_TEMP = 27.0
+
 TAP_COUNT = 32
 GROUND = "VSS"
 DRIVEN_NETS = ("VREF", "VA", "E2")
-MODEL_PATTERN = re.compile(r"^sky130_fd_pr__res_xhigh_po(?:_(\d+)p(\d+))?$", re.IGNORECASE)
+MODEL_PATTERN = re.compile(r"^sky130_fd_pr__res_(x?high)_po(?:_(\d+)p(\d+))?$", re.IGNORECASE)
 NUMBER_PATTERN = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 
 
@@ -38,6 +54,20 @@ def xhigh_po_ohms(width_um, length_um):
     head = HEAD_OHM_UM / (body_width + HEAD_WIDTH_UM)
     body = SHEET_OHMS * (length_um - LENGTH_LOSS_UM) / body_width
     return 2.0 * head + body
+
+
+def high_po_ohms(width_um, length_um, temp=TRIM_TEMP):
+    """Nominal resistance of one res_high_po at tt and the given temperature."""
+    body_width = width_um - HIGH_WIDTH_LOSS_UM - CROWDING_UM * max(CROWDING_WIDTH_UM - width_um, 0.0)
+    if body_width <= 0 or length_um <= 0:
+        raise TrimError(f"res_high_po of W={width_um} L={length_um} has no resistance model")
+    head = HIGH_HEAD_OHMS / (body_width + HIGH_HEAD_WIDTH_UM)
+    rise = temp - HIGH_TNOM
+    body = HIGH_SHEET_OHMS * (length_um + HIGH_LENGTH_GAIN_UM) / body_width
+    return head + body * (1.0 + HIGH_TC1 * rise + HIGH_TC2 * rise * rise)
+
+
+RESISTANCE = {"xhigh": xhigh_po_ohms, "high": high_po_ohms}
 
 
 def tap_net(code):
@@ -77,7 +107,7 @@ def _number(text, what):
 
 
 def read_resistors(path, subckt):
-    """Return (name, net_a, net_b, ohms) for each res_xhigh_po in subckt."""
+    """Return (name, net_a, net_b, ohms) for each res_xhigh_po and res_high_po in subckt."""
     path = pathlib.Path(path)
     try:
         text = path.read_text()
@@ -117,8 +147,8 @@ def read_resistors(path, subckt):
             raise TrimError(f"{path}: {tokens[0]} needs three nodes, has {len(nodes)}")
 
         # take the width from the model name, else from W=
-        if match.group(1):
-            width = float(f"{match.group(1)}.{match.group(2)}")
+        if match.group(2):
+            width = float(f"{match.group(2)}.{match.group(3)}")
         elif "w" in parameters:
             width = _number(parameters["w"], f"{tokens[0]} W")
         else:
@@ -132,7 +162,7 @@ def read_resistors(path, subckt):
         if count < 1 or count != int(count):
             raise TrimError(f"{path}: {tokens[0]} has m={count}")
 
-        ohms = xhigh_po_ohms(width, length) / count
+        ohms = RESISTANCE[match.group(1).lower()](width, length) / count
         resistors.append((tokens[0], nodes[0].upper(), nodes[1].upper(), ohms))
 
     if not found:

@@ -12,6 +12,13 @@ TARGET_V = 1.2
 MID_CODE = 16
 PLAUSIBLE_V = (1.0, 1.4)
 
+# Error budget of the trim computation, the model against the transistors
+COMPUTATION_BUDGET_V = 0.5e-3
+
+
+class UntrimmableError(TrimError):
+    """Raised for a part that no code brings within the trim's bound."""
+
 
 def parse_measurement(text):
     """Turn the tester's reading of VREF at the mid code into volts."""
@@ -39,12 +46,24 @@ def predict(network, offset):
     return vref_for(network, offset, network.alpha)
 
 
+def error_bound(predicted):
+    """Largest predicted error a trimmed part may keep: half its largest step plus the computation budget."""
+    return 0.5 * float(np.max(np.abs(np.diff(predicted)))) + COMPUTATION_BUDGET_V
+
+
 def choose(network, measured_v):
     """Return (code, predicted VREF at that code, fitted offset)."""
     measured_v = parse_measurement(measured_v)
     offset = fit_offset(network, measured_v)
     predicted = predict(network, offset)
     code = int(np.argmin(np.abs(predicted - TARGET_V)))
+
+    # Refuse a part outside the trim range
+    error = float(predicted[code]) - TARGET_V
+    bound = error_bound(predicted)
+    if abs(error) > bound:
+        raise UntrimmableError(f"part cannot be trimmed: VREF {measured_v} V at code {MID_CODE} leaves "
+                               f"{error * 1e3:+.1f} mV at code {code}, beyond the {bound * 1e3:.2f} mV bound")
     return code, float(predicted[code]), offset
 
 

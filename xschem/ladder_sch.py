@@ -5,10 +5,13 @@ import sys
 from pathlib import Path
 
 # Branch B design values
-R_TOTAL = 107.45e3
-# VREF change per unit of G at 27 C, from the transistor trim sweep. It is
-# larger than dVBE (53.3 mV) because the branch and shunt currents move with G.
-SENSITIVITY = 61.6e-3
+R_TOTAL = 108.42e3
+# VREF against G at 27 C, a quadratic fitted to the transistor trim sweep at
+# tt. The slope is larger than dVBE (53.3 mV) because the branch and shunt
+# currents move with G, and it falls as G rises, so a straight line would
+# leave steps 5 % apart across the codes.
+SENSITIVITY = 64.0e-3
+CURVATURE = -0.667e-3
 STEP = 4.32e-3
 X_MID = 10.873e3
 CODE_MID = 16
@@ -60,8 +63,14 @@ def unit_length(resistance):
 
 
 def tap_targets():
-    slope = STEP / (R_TOTAL * SENSITIVITY)
-    return [1 / (1 / X_MID + (code - CODE_MID) * slope) for code in range(TAPS)]
+    # Solve SENSITIVITY * dG + CURVATURE * dG^2 = (code - CODE_MID) * STEP for dG
+    gain_mid = R_TOTAL / X_MID - 1
+    targets = []
+    for code in range(TAPS):
+        rise = (code - CODE_MID) * STEP
+        change = 2 * rise / (SENSITIVITY + (SENSITIVITY ** 2 + 4 * CURVATURE * rise) ** 0.5)
+        targets.append(R_TOTAL / (1 + gain_mid + change))
+    return targets
 
 
 def grid_lengths(ideal):
@@ -182,6 +191,7 @@ def main():
         raise SystemExit(f"unit shorter than {L_MIN} um")
 
     # Print design values
+    print(f"RT     {R_TOTAL - targets[0]:10.1f} ohm")
     print(f"RB     {r_bottom:10.1f} ohm")
     print(f"RS_eff {rs_eff:10.1f} ohm")
     print(f"RS     {r_shunt:10.1f} ohm")
