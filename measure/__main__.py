@@ -4,13 +4,14 @@ import sys
 
 from . import loop, settling, tempco
 
-COMMANDS = {"tempco": tempco.main, "settling": settling.main, "loop": loop.main}
+COMMANDS = {"tempco": tempco.main, "settling": settling.main, "pulses": settling.pulses_main,
+            "loop": loop.main}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not argv or argv[0] not in COMMANDS:
-        print("usage: python3 -m measure {tempco,settling,loop} RECORD ...", file=sys.stderr)
+        print("usage: python3 -m measure {tempco,settling,pulses,loop} RECORD ...", file=sys.stderr)
         return 2
     return COMMANDS[argv[0]](argv[1:])
 

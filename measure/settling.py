@@ -72,8 +72,59 @@ def measure(argv):
     return [("t_wake_us", wake_time(time, vref, pd) * 1e6)]
 
 
+def pulse_record(text):
+    """Split 'WIDTH=RECORD' into the pulse width in ns and the record's path."""
+    width, separator, path = text.partition("=")
+    if not separator or not path or not width.isdigit() or int(width) == 0:
+        raise argparse.ArgumentTypeError(f"expected WIDTH_NS=RECORD with a whole width, got {text!r}")
+    return width, path
+
+
+def slowest(wakes):
+    """The (width, seconds) pair with the longest wake-up."""
+    if not wakes:
+        raise MeasureError("no pulse records")
+    return max(wakes, key=lambda wake: wake[1])
+
+
+def measure_pulses(argv):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m measure pulses",
+        description="Wake-up time after each PD pulse, each from 'wrdata FILE v(vref) v(pd)' "
+                    "of a run that starts after the first wake-up, and the slowest of them.")
+    parser.add_argument("records", nargs="+", type=pulse_record, metavar="WIDTH_NS=RECORD",
+                        help="pulse width in ns and the wrdata file of that run")
+    arguments = parser.parse_args(argv)
+    widths = [width for width, _ in arguments.records]
+    if len(set(widths)) != len(widths):
+        raise MeasureError("a pulse width is given twice")
+
+    # measure each pulse from its own PD fall
+    wakes = []
+    for width, path in arguments.records:
+        time, (vref, pd) = wrdata.read(path, 2, minimum_rows=3)
+
+        # refuse a record that holds the first wake-up, whose PD fall would be taken
+        if pd[0] >= 0.5 * pd.max():
+            raise MeasureError(f"{width} ns pulse: PD is high at the start of {path}; "
+                               "the record must start in the running state")
+        try:
+            wakes.append((width, wake_time(time, vref, pd)))
+        except MeasureError as error:
+            raise MeasureError(f"{width} ns pulse: {error}") from None
+        print(f"{width} ns pulse: {wakes[-1][1] * 1e6:.4f} us", file=sys.stderr)
+
+    results = [(f"t_{width}ns_us", seconds * 1e6) for width, seconds in wakes]
+    results.append(("t_wake_us", slowest(wakes)[1] * 1e6))
+    return results
+
+
 def main(argv=None):
     return cli.run("settling", measure, argv)
+
+
+def pulses_main(argv=None):
+    return cli.run("pulses", measure_pulses, argv)
 
 
 if __name__ == "__main__":

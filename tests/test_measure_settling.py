@@ -146,3 +146,93 @@ def test_missing_record_fails(tmp_path):
     result = run_settling(tmp_path / "absent.txt")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+PULSE_RISE = 1e-6
+
+
+def pulse_record(path, width, delay, final=1.2):
+    """A run from the settled state: PD pulse at 1 us, then VREF recovers after delay."""
+    time = np.arange(0.0, 25e-6 + 5 * STEP, 5 * STEP)
+    fall = PULSE_RISE + width
+    pd = np.interp(time, [0.0, PULSE_RISE - 0.5e-9, PULSE_RISE + 0.5e-9, fall - 0.5e-9, fall + 0.5e-9, 1.0],
+                   [0.0, 0.0, 1.8, 1.8, 0.0, 0.0])
+    vref = np.where(time < PULSE_RISE, final, 0.0)
+    recovery = time > fall + delay
+    vref[recovery] = final * (1.0 - np.exp(-(time[recovery] - fall - delay) / TAU))
+    return write_record(path, time, vref, pd)
+
+
+def expected_pulse_us(delay):
+    return (delay + TAU * np.log(1000.0)) * 1e6
+
+
+def run_pulses(*records):
+    return subprocess.run([sys.executable, "-m", "measure", "pulses", *records], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+
+
+def figures(stdout):
+    return {name: float(value) for name, value in (line.split(" = ") for line in stdout.strip().splitlines())}
+
+
+@pytest.mark.parametrize("order", [(30, 100, 300), (300, 100, 30)])
+def test_pulses_print_each_and_the_slowest(tmp_path, order):
+    delays = {30: 3.0e-6, 100: 0.5e-6, 300: 1.0e-6}
+    records = [f"{width}={pulse_record(tmp_path / f'pulse_{width}.dat', width * 1e-9, delays[width])}"
+               for width in order]
+    result = run_pulses(*records)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    print(f"pulses in order {order}: {values}")
+    for width, delay in delays.items():
+        assert values[f"t_{width}ns_us"] == pytest.approx(expected_pulse_us(delay), abs=0.02)
+    assert values["t_wake_us"] == pytest.approx(expected_pulse_us(3.0e-6), abs=0.02)
+
+
+@pytest.mark.parametrize("order", [(30, 300), (300, 30)])
+def test_pulses_slowest_is_the_longest_pulse_too(tmp_path, order):
+    delays = {30: 0.2e-6, 300: 2.0e-6}
+    records = [f"{width}={pulse_record(tmp_path / f'pulse_{width}.dat', width * 1e-9, delays[width])}"
+               for width in order]
+    result = run_pulses(*records)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["t_wake_us"] == pytest.approx(expected_pulse_us(2.0e-6), abs=0.02)
+
+
+def test_pulses_measure_from_the_pulse_fall(tmp_path):
+    # a 2 us pulse moves the PD fall, and the figure must follow it, not the rise
+    record = pulse_record(tmp_path / "pulse.dat", 2e-6, 1e-6)
+    result = run_pulses(f"2000={record}")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["t_wake_us"] == pytest.approx(expected_pulse_us(1e-6), abs=0.02)
+
+
+@pytest.mark.parametrize("case", ["dead_after_pulse", "missing", "garbled", "starts_in_power_down",
+                                  "no_width", "width_not_whole", "zero_width", "twice"])
+def test_pulses_bad_input_fails(tmp_path, case):
+    good = pulse_record(tmp_path / "good.dat", 100e-9, 1e-6)
+    records = [f"100={good}"]
+    if case == "dead_after_pulse":
+        records.append(f"30={pulse_record(tmp_path / 'dead.dat', 30e-9, 1e-6, final=0.74)}")
+    elif case == "missing":
+        records.append(f"30={tmp_path / 'absent.dat'}")
+    elif case == "garbled":
+        (tmp_path / "garbled.dat").write_text(" 0.0 1.2 0.0\n 1e-6 1.2 1e-6 1.8\n")
+        records.append(f"30={tmp_path / 'garbled.dat'}")
+    elif case == "starts_in_power_down":
+        # the record of the first wake-up, PD high at its start
+        time = TIME[::10]
+        records.append(f"30={write_record(tmp_path / 'first.dat', time, vref_exponential(time), pd_falling(time))}")
+    elif case == "no_width":
+        records.append(str(good))
+    elif case == "width_not_whole":
+        records.append(f"30.5={good}")
+    elif case == "zero_width":
+        records.append(f"0={good}")
+    elif case == "twice":
+        records.append(f"100={good}")
+    result = run_pulses(*records)
+    print(f"{case}: exit {result.returncode}, {result.stderr.strip().splitlines()[-1]}")
+    assert result.returncode != 0
+    assert result.stdout == ""

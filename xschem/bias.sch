@@ -31,12 +31,13 @@ C {devices/lab_pin.sym} 720 130 0 1 {name=l13 lab=NSOURCE}
 C {devices/lab_pin.sym} 720 100 0 1 {name=l14 lab=VSS}
 T {Eight unit fingers. The ratio of 8 sets the Vgs
 difference across R1.} 660 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1400 100 0 0 {name=R1 L=46.8 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 100 0 0 {name=R1 W=0.35 L=346 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 70 0 1 {name=l15 lab=NSOURCE}
 C {devices/lab_pin.sym} 1400 130 0 1 {name=l16 lab=VSS}
 C {devices/lab_pin.sym} 1380 100 0 0 {name=l17 lab=VSS}
-T {L=46.8 (about 340 kohm) trims the NBIAS and
-PBIAS diodes to 1.00 uA at tt 27 C.} 1360 150 0 0 0.2 0.2 {}
+T {res_high_po, whose tc1 ngspice keeps. L=346 at
+W=0.35 (about 340 kohm) trims the NBIAS and PBIAS
+diodes to 1.00 uA at tt 27 C.} 1360 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MP3 L=2 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -95,83 +96,51 @@ C {devices/lab_pin.sym} 1420 670 0 1 {name=l40 lab=VDDI}
 C {devices/lab_pin.sym} 1420 700 0 1 {name=l41 lab=VDDI}
 T {PBIAS definition diode. W=2 L=2 at 1 uA at tt 27
 C.} 1360 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=CKICK model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 970 0 1 {name=l42 lab=KICK}
-C {devices/lab_pin.sym} 0 1030 0 1 {name=l43 lab=VDDI}
-T {About 76 fF, large against the gate load on
-KICK, so KICK follows VDDI up on every power-up.} -40 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1000 0 0 {name=MNKICK L=0.5 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MPDETECT L=4 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=l100 lab=DEAD}
+C {devices/lab_pin.sym} -20 1000 0 0 {name=l101 lab=NCORE}
+C {devices/lab_pin.sym} 20 970 0 1 {name=l102 lab=PBIAS}
+C {devices/lab_pin.sym} 20 1000 0 1 {name=l103 lab=VDDI}
+T {Raises DEAD from PBIAS while PBIAS is high and
+NCORE low, which holds only while the core carries
+no current. Running, PBIAS - NCORE is at most 0.33 V
+(ff_hot), below its threshold. Minimum width, L=4
+against leakage.} -40 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1000 0 0 {name=MNCOPY L=2 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 970 0 1 {name=l44 lab=PCORE}
-C {devices/lab_pin.sym} 680 1000 0 0 {name=l45 lab=KICK}
-C {devices/lab_pin.sym} 720 1030 0 1 {name=l46 lab=INJECT}
-C {devices/lab_pin.sym} 720 1000 0 1 {name=l47 lab=VSS}
-T {Pulls PCORE down while KICK is high, which
-forces the core out of the zero-current state.} 660 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1000 0 0 {name=MNBOOST L=0.5 W=1 nf=1 mult=1
+C {devices/lab_pin.sym} 720 970 0 1 {name=l104 lab=DEAD}
+C {devices/lab_pin.sym} 680 1000 0 0 {name=l105 lab=NCORE}
+C {devices/lab_pin.sym} 720 1030 0 1 {name=l106 lab=VSS}
+C {devices/lab_pin.sym} 720 1000 0 1 {name=l107 lab=VSS}
+T {Copy of MN1, one unit finger. Pulls DEAD low
+as soon as the core conducts.} 660 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1000 0 0 {name=MNINJECT L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 970 0 1 {name=l48 lab=PBIAS}
-C {devices/lab_pin.sym} 1380 1000 0 0 {name=l49 lab=KICK}
-C {devices/lab_pin.sym} 1420 1030 0 1 {name=l50 lab=INJECT}
-C {devices/lab_pin.sym} 1420 1000 0 1 {name=l51 lab=VSS}
-T {Pulls PBIAS down during the kick, so the line
-does not have to slew on 1 uA.} 1360 1050 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1420 970 0 1 {name=l108 lab=PCORE}
+C {devices/lab_pin.sym} 1380 1000 0 0 {name=l109 lab=DEAD}
+C {devices/lab_pin.sym} 1420 1030 0 1 {name=l110 lab=INJECT}
+C {devices/lab_pin.sym} 1420 1000 0 1 {name=l111 lab=VSS}
+T {Pulls PCORE down while DEAD is high, which turns
+on MP3, MP4 and MP5 at once. W=1 L=0.5 overrides
+MP3 many times over, so NBIAS is up within 35 ns
+of release at ss_cold.} 1360 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MNENABLE L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1270 0 1 {name=l52 lab=INJECT}
-C {devices/lab_pin.sym} -20 1300 0 0 {name=l53 lab=PDB}
-C {devices/lab_pin.sym} 20 1330 0 1 {name=l54 lab=VSS}
-C {devices/lab_pin.sym} 20 1300 0 1 {name=l55 lab=VSS}
+C {devices/lab_pin.sym} 20 1270 0 1 {name=l112 lab=INJECT}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l113 lab=PDB}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=l114 lab=VSS}
+C {devices/lab_pin.sym} 20 1300 0 1 {name=l115 lab=VSS}
 T {Opens the injector path in power-down, so PCORE
-and PBIAS can sit at VDDI.} -40 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1300 0 0 {name=MNFOLLOW L=0.5 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 1270 0 1 {name=l56 lab=FEED}
-C {devices/lab_pin.sym} 680 1300 0 0 {name=l57 lab=KICK}
-C {devices/lab_pin.sym} 720 1330 0 1 {name=l58 lab=NBIAS}
-C {devices/lab_pin.sym} 720 1300 0 1 {name=l59 lab=VSS}
-T {Follower lifts NBIAS towards KICK minus Vt
-during the kick, then MN6 pulls it back.} 660 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1300 0 0 {name=MPENABLE L=0.5 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1330 0 1 {name=l60 lab=FEED}
-C {devices/lab_pin.sym} 1380 1300 0 0 {name=l61 lab=PD}
-C {devices/lab_pin.sym} 1420 1270 0 1 {name=l62 lab=VDDI}
-C {devices/lab_pin.sym} 1420 1300 0 1 {name=l63 lab=VDDI}
-T {Opens the follower supply in power-down, so
-NBIAS can sit at VSS.} 1360 1350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MNSTOP L=2 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l64 lab=KICK}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l65 lab=NCORE}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l66 lab=VSS}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=l67 lab=VSS}
-T {Discharges KICK within 50 ns of the core
-starting. KICK has no DC load, so the start-up
-draws only leakage.} -40 1650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 1600 0 0 {name=MPRESET L=0.5 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 1630 0 1 {name=l68 lab=KICK}
-C {devices/lab_pin.sym} 680 1600 0 0 {name=l69 lab=PDB}
-C {devices/lab_pin.sym} 720 1570 0 1 {name=l70 lab=VDDI}
-C {devices/lab_pin.sym} 720 1600 0 1 {name=l71 lab=VDDI}
-T {Presets KICK to VDDI in power-down, so a wake-up
-without a VDDI edge still starts the core.
-Minimum size.} 660 1650 0 0 0.2 0.2 {}
+can sit at VDDI.} -40 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1600 0 0 {name=MNOFF1 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
