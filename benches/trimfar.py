@@ -15,9 +15,9 @@ OFFSETS_MV = (3.5, -3.5)
 def offset_assembly(offset_mv):
     """The assembly with a source in series with the amplifier's VA input, standing for its input offset."""
     text = deck.ASSEMBLY.read_text()
-    text, count = re.subn(r"(?im)^(xamp(?:\s+\S+){5}\s+)VA\b", r"\1VA_OFFSET", text)
+    text, count = re.subn(r"(?im)^(xamp(?:\s+\S+){4}\s+)VA\b", r"\1VA_OFFSET", text)
     if count != 1:
-        raise deck.BenchError("spice/matrim.spice has no single xamp instance with VA as its sixth node")
+        raise deck.BenchError("spice/matrim.spice has no single xamp instance with VA as its fifth node")
     return re.sub(r"(?im)^(\.ends matrim)", f"VOFFSET VA_OFFSET VA {offset_mv}m\n\\1", text)
 
 

@@ -4,7 +4,8 @@ import sys
 
 from . import loop, peak, settling, tempco
 
-X
+COMMANDS = {"tempco": tempco.main, "settling": settling.main, "pulses": settling.pulses_main,
+            "loop": loop.main, "peak": peak.main}
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv

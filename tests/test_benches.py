@@ -65,14 +65,14 @@ def test_loop_break_moves_only_the_core():
     print("breaking the assembly at VREF")
     text = broken_assembly()
     assert "xcore VREF_CORE VA STOP SBOT VSS core" in text
-    assert "xamp VDDI VSS NBIAS PBIAS TAP VA START VREF erramp" in text
+    assert "xamp VDDI VSS NBIAS TAP VA START VREF erramp" in text
     assert ".subckt matrim VDD VSS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF VREF_CORE" in text
 
 
 def test_offset_source_sits_at_the_amplifier_input():
     print("adding a forced offset")
     text = offset_assembly(3.5)
-    assert "xamp VDDI VSS NBIAS PBIAS TAP VA_OFFSET START VREF erramp" in text
+    assert "xamp VDDI VSS NBIAS TAP VA_OFFSET START VREF erramp" in text
     assert "VOFFSET VA_OFFSET VA 3.5m" in text
     assert "xcore VREF VA STOP SBOT VSS core" in text
 
