@@ -16,7 +16,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "crossings/crossings.toml"
 CROSSINGS = ("ss_hot_low", "ff_hot_low", "ss_cold_lowrc", "ff_hot_highrc", "sf", "fs")
-BENCHES = ("main", "wake", "loop", "psrr", "pd", "ramp", "trimsweep", "pdpulse")
+BENCHES = ("main", "wake", "loop", "psrr", "pd", "ramp", "trimsweep", "pulse")
 EXTRA = (("ramp_slow", "ff_hot", 0), ("wake", "ss_cold", 30), ("loop", "ss_cold", 30))
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)\b(.*)$")
 
