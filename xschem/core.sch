@@ -17,36 +17,36 @@ C {devices/lab_pin.sym} 0 -30 0 1 {name=l6 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l7 sig_type=std_logic lab=VA}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {96.58 kohm, 590 um2 (0.085 %): 5 uA in branch A at 27 C, equal to branch B above the code 16 tap} 60 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 600 0 0 0 {name=RT L=416.680 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 600 0 0 0 {name=RT L=415.205 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l9 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l10 sig_type=std_logic lab=STOP}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l11 sig_type=std_logic lab=VSS}
-T {96.24 kohm, 588 um2 (0.085 %): RT = R_TOTAL of ladder_sch.py less the ladder span and RB,
-so G = 9.0 at code 16 and code 16 sits at 1.2 V at tt} 660 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 600 300 0 0 {name=RS1 L=40.130 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {95.90 kohm, 585 um2 (0.085 %): RT = R_TOTAL of ladder_sch.py less the ladder span and RB,
+so G = 8.8 at code 16 and code 16 sits at 1.2 V at tt} 660 -20 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 600 300 0 0 {name=RS1 L=43.850 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 270 0 1 {name=l12 sig_type=std_logic lab=STOP}
 C {devices/lab_pin.sym} 600 330 0 1 {name=l13 sig_type=std_logic lab=SBOT}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l14 sig_type=std_logic lab=VSS}
-T {RS = RS1||RS2 = 2.357 kohm across the ladder, the trim span that ladder_sch.py asks for.\nTwo 2.85 um strips of 114 um2, 0.14 % on the span} 660 280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 900 300 0 0 {name=RS2 L=40.130 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {RS = RS1||RS2 = 2.569 kohm across the ladder, the trim span that ladder_sch.py asks for.\nTwo 2.85 um strips of 125 um2, 0.13 % on the span} 660 280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 900 300 0 0 {name=RS2 L=43.850 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 270 0 1 {name=l15 sig_type=std_logic lab=STOP}
 C {devices/lab_pin.sym} 900 330 0 1 {name=l16 sig_type=std_logic lab=SBOT}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l17 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_2p85.sym} 600 600 0 0 {name=RB1 L=171.890 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 600 600 0 0 {name=RB1 L=174.275 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 570 0 1 {name=l18 sig_type=std_logic lab=SBOT}
 C {devices/lab_pin.sym} 600 630 0 1 {name=l19 sig_type=std_logic lab=E2}
 C {devices/lab_pin.sym} 580 600 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {RB = RB1||RB2 = 9.861 kohm below tap 31 (SBOT), from ladder_sch.py.\nTwo strips of 490 um2 for interleaving, 0.066 % in all} 660 580 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 900 600 0 0 {name=RB2 L=171.890 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {RB = RB1||RB2 = 9.997 kohm below tap 31 (SBOT), from ladder_sch.py.\nTwo strips of 497 um2 for interleaving, 0.065 % in all} 660 580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 900 600 0 0 {name=RB2 L=174.275 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 570 0 1 {name=l21 sig_type=std_logic lab=SBOT}
 C {devices/lab_pin.sym} 900 630 0 1 {name=l22 sig_type=std_logic lab=E2}
 C {devices/lab_pin.sym} 880 600 0 0 {name=l23 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 300 0 0 {name=RP1 L=431.220 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 300 0 0 {name=RP1 L=1700 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 270 0 1 {name=l27 sig_type=std_logic lab=VA}
 C {devices/lab_pin.sym} 300 330 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l29 sig_type=std_logic lab=VSS}
-T {430 kohm: puts the zero-TC output at 1.2 V at tt with the res_high_po law, 3.7 mV box at tt.\nNarrowest strip to keep VA's capacitance low, 151 um2 (0.17 %)} 360 280 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 900 0 0 {name=RP2 L=431.220 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {1.69 Mohm: centres the trimmed box on 27 C with the amplifier's offset near zero, 4.0 mV box at tt.\nNarrowest strip to keep VA's capacitance low, 595 um2 (0.084 %)} 360 280 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 900 0 0 {name=RP2 L=1700 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 870 0 1 {name=l30 sig_type=std_logic lab=E2}
 C {devices/lab_pin.sym} 1200 930 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l32 sig_type=std_logic lab=VSS}

@@ -10,10 +10,10 @@ R_TOTAL = 108.42e3
 # tt. The slope is larger than dVBE (53.3 mV) because the branch and shunt
 # currents move with G, and it falls as G rises, so a straight line would
 # leave steps 5 % apart across the codes.
-SENSITIVITY = 64.0e-3
-CURVATURE = -0.667e-3
+SENSITIVITY = 61.3e-3
+CURVATURE = -0.234e-3
 STEP = 4.32e-3
-X_MID = 10.873e3
+X_MID = 11.081e3
 CODE_MID = 16
 R_LADDER = 135e3
 TAPS = 32
