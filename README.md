@@ -58,7 +58,7 @@ All figures below are from the schematic (no block is drawn yet), from one `sign
 | Trim model against the transistor sweep, every code, project row (trim_prediction) | at most 0.5 mV | 0.27 mV | ss_cold | schematic |
 | Nulling zero over output pole, codes 0, 16 and 31, project rows (zero_pole_low, zero_pole_high) | 0.7 to 1.3 | 0.83 to 1.07 | ss_cold (low), ff_hot (high) | schematic |
 
-The power-down current comes straight from the kit's device models, which do not model the n-well to substrate diode of the header, so it is a lower bound. VREF overshoots during wake-up (to 1.59 V at ss_cold, 1.77 V at tt and 1.92 V at ff_hot in this run's wake transients, before it settles), which `doc/failures.md` explains; it is on the pending list. The loop bench also prints RZ times gm6 (14.0 at tt to 17.0 at ff_hot) and the start-up comparator's margin VA - VR (24.9 mV at ss_cold, 41.6 mV at tt, 61.5 mV at ff_hot), which are not rows. The zero-to-pole rows take C1 and C2 from AC node admittances of the schematic with its estimated wire loads; they move to the extracted amplifier once it is drawn. One planted fault runs with every sign-off: MZ's gate tied to VDDI (`tests/cases/faults/nulling_gate_at_vddi.patch`), which zero_pole_high must catch, since the phase margin still clears 55 deg with it. The noise row is a stretch row and gates nothing. The model agreement row waits for the Python model, which is listed in `signoff/pending` with the other parts not yet built (the erramp layout, the other two planted faults and the datasheet).
+The power-down current comes straight from the kit's device models, which do not model the n-well to substrate diode of the header, so it is a lower bound. VREF overshoots during wake-up (to 1.59 V at ss_cold, 1.77 V at tt and 1.92 V at ff_hot in this run's wake transients, before it settles), which `doc/failures.md` explains; it is on the pending list. The loop bench also prints RZ times gm6 (14.0 at tt to 17.0 at ff_hot) and the start-up comparator's margin VA - VR (24.9 mV at ss_cold, 41.6 mV at tt, 61.5 mV at ff_hot), which are not rows. The zero-to-pole rows take C1 and C2 from AC node admittances of the schematic. In this run the schematic still carried estimated wire loads on OUT1, N1, TAIL, CZ, X and VGZ. They have since been removed, because the amplifier's layout will supply those loads, and the rows move to the extracted amplifier once it is drawn. One planted fault runs with every sign-off: MZ's gate tied to VDDI (`tests/cases/faults/nulling_gate_at_vddi.patch`), which zero_pole_high must catch, since the phase margin still clears 55 deg with it. The noise row is a stretch row and gates nothing. The model agreement row waits for the Python model, which is listed in `signoff/pending` with the other parts not yet built (the erramp layout, the other two planted faults and the datasheet).
 
 ## Using it
 
@@ -102,4 +102,4 @@ It reads the resistor values of the core and the ladder from the netlists in `bu
 | `trim/`, `measure/` | the production trim and the measurements that the benches use |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with the inputs they use in `tests/cases/` |
-| `doc/` | the design review table and the notes on design failures |
+| `doc/` | the design review table, the notes on design failures and a picture of the error amplifier's schematic (`erramp_sch.png`) |
