@@ -32,5 +32,17 @@ With MZ and M11 as nfet_01v8_lvt devices with their bodies at VSS, MZ's gate sat
 ## Start-up comparator margin when cold
 The comparator compared VA with a small PNP fed 26 nA from a long device. At -40 C the margin was 26 mV against an offset of about 7.7 mV (1 sigma), because Q1's current drops faster than that feed when cold and the small PNP has a different model card. The reference PNP is now the same unit as Q1, fed 0.47 uA from a device at the bias unit's L, and the comparator's pair and mirror are 16 um2 per device. The loop bench reads a margin (VA - VR) of 24.9 mV at ss_cold, 41.6 mV at tt and 61.5 mV at ff_hot, against an offset that the kit's mismatch terms put near 3.3 mV (1 sigma), most of it from the feed device.
 
+## Untrimmed spread of 16 mV and a tempco of up to 135 ppm/C after trim
+The trim cancels a constant error (the amplifier's offset times 1 + G) with a PTAT step, which leaves a tilt of about half that error across the temperature range. The old amplifier had an input offset of 1.25 mV (1 sigma) with a mean of 0.8 mV at tt, from 30 mismatch samples of the offset bench, and the mirror M3/M4 (std pfet, 32 um2) gave 1.08 mV of it. The pair is now 288 um2 per device in its own deep n-well with the bodies on TAIL, the mirror is a long pfet_01v8_lvt (W = 6 um, L = 10 um), and the offset is 0.49 mV (1 sigma) at tt, 0.50 mV at ss_cold and 0.49 mV at ff_hot (offset bench on the schematic of e95076f). A mirror degenerated with 60 kohm of res_high_po gave 0.38 mV, but its extra headroom left the std PMOS mirror without VSG at ss_cold and VREF locked at VDDI, so it was dropped.
+
+## Tempco box centred on the old amplifier's offset
+With the core on res_high_po, RP was first tuned (430 kohm) with the old amplifier, whose mean offset of 0.8 mV put the untrimmed part about 8 mV high and tilted every trimmed part. Once the offset was near zero, the trimmed parts peaked at 80 C and ten mismatch samples per corner gave up to 127 ppm/C at ff_hot (signoff run on 7afd061). RP is now 1.69 Mohm, which centres the box on 27 C, and RT, RS, RB and the ladder were fitted again so that code 16 sits at 1.2 V. The worst of ten samples is now 38 ppm/C at tt, 47 at ss_cold and 57 at ff_hot (tempco bench on c78874b).
+
+## Zero off the output pole at the mixed corners
+The replica copied M6's DC level with a PMOS diode and MZ with an NMOS, so the ratio of the two mobilities entered RZ times gm6, and the zero over the output pole was 0.70 at sf and 1.45 at fs. MZ and its replica M11 now run in weak inversion, fed by copies of M6 (M12, M14), so RZ is about n UT over the replica's current and gm6 follows M6's own current, and the ratio holds for either device type. A narrow MZ (W = 13 um) left sf and fs at 0.85 to 0.98. At W = 22 um the loop bench reads 0.96 to 1.14 at tt, ss_cold, ff_hot, sf and fs.
+
+## Bias dead after short PD pulses
+The bias start-up kick capacitor followed VDDI below VSS on PD entry, so PD pulses of 30 to 100 ns from the running state at ss_cold left the bias dead and VREF at 0.72 to 0.76 V. The kick is replaced by a level-sensitive start-up that injects while the beta multiplier's current is absent and is shut off by a copy of that current, so start-up no longer depends on what PD did before.
+
 ## Open: VREF overshoots at wake-up
-The wake bench meets its row (1.01 to 1.39 us in the signoff run on 4649989), but in that run's wake transients VREF rises to 1.77 V at tt, 1.59 V at ss_cold and 1.92 V at ff_hot before it settles. A transient at tt with the inner nodes saved shows two fast rises. In power-down VDDI is at 0 V and so is OUT1, the gate of M6. When the header restores VDDI, OUT1 is coupled up to only about 0.5 V, so M6 charges VREF to 0.6 V within 50 ns and pulls VDDI down to 1.59 V. Later, once the PNPs conduct and VA exceeds the tap, the input pair and START pull OUT1 down to 0.38 V, and VREF goes from 0.85 to 1.55 V in about 20 ns, far faster than the 7 V/us that the Miller path through MZ and Cc should allow. In that rise M6 draws about 400 uA, VDDI sags by 0.19 V across the header, VGZ falls with VDDI, and MZ saturates at a few microamps, so Cc cannot hold OUT1. Two trials left the peak unchanged: anti-parallel diodes across MZ, and a PMOS that held OUT1 at VDDI until the bias lines ran (the bias lines come up within 10 ns, so it let go at once). The next step is to limit M6's current during start-up.
+The wake bench meets its row (1.01 to 1.39 us in the signoff run on 4649989), but in that run's wake transients VREF rises to 1.77 V at tt, 1.59 V at ss_cold and 1.92 V at ff_hot before it settles. A transient at tt with the inner nodes saved shows two fast rises. In power-down VDDI is at 0 V and so is OUT1, the gate of M6. When the header restores VDDI, OUT1 is coupled up to only about 0.5 V, so M6 charges VREF to 0.6 V within 50 ns and pulls VDDI down to 1.59 V. Later, once the PNPs conduct and VA exceeds the tap, the input pair and START pull OUT1 down to 0.38 V, and VREF goes from 0.85 to 1.55 V in about 20 ns, far faster than the 7 V/us that the Miller path through MZ and Cc should allow. In that rise M6 draws about 400 uA, VDDI sags by 0.19 V across the header, VGZ falls with VDDI, and MZ saturates at a few microamps, so Cc cannot hold OUT1. Two trials left the peak unchanged: anti-parallel diodes across MZ, and a PMOS that held OUT1 at VDDI until the bias lines ran (the bias lines come up within 10 ns, so it let go at once). Two more trials limited M6's current (wake and psrr benches at tt, ss_cold and ff_hot on scratch copies of the amplifier, not kept). A series PMOS on M6 biased from the bias lines, with a replica limiter, held the peak to 1.24 V at tt and 1.46 V at ff_hot, but cost PSRR (26.7 dB at ss_cold) and slowed wake at ss_cold to 3.92 us. A limiter switched by START, with its gate pulled from PBIAS, gave peaks of 1.28, 1.21 and 1.65 V at tt, ss_cold and ff_hot, but wake took 4.0 to 4.6 us, because OUT1 winds down while M6 is limited and must recover afterwards. MZ in weak inversion passes at most about a tenth of M6's current, which is less than the Cc/CL share that slewing needs, so the Miller hold breaks in any fast rise. The peak stays open in `signoff/pending` with its best figure.
