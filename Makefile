@@ -3,11 +3,12 @@
 CELLS := power bias erramp core ladder corestart
 NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= /usr/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists main test pytest signoff pending ladder crossings clean
+.PHONY: all netlists layout main test pytest signoff pending ladder crossings clean
 
 all: main
 
@@ -19,24 +20,33 @@ build/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build $< > build/$*.xschem.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat build/$*.xschem.log; exit 1; }
 
+layout: build/gds/erramp.gds
+
+# Draw the amplifier; magic exits 0 after a script error, so remove the old GDS first and check the new one
+build/gds/erramp.gds: layout/erramp.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/erramp.magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no GDS for erramp"; tail -20 build/erramp.magic.log; exit 1; }
+
 # Regenerate the ladder schematic from its script
 ladder:
 	$(PYTHON) xschem/ladder_sch.py
 
-main: netlists
+main: netlists layout
 	signoff sim signoff/matrim.toml main --corner tt | grep -E '^(main tt:|row )'
 
-pytest: netlists
+pytest: netlists layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
 # Crossings of the specification's ranges, outside CI; writes doc/crossings.md
-crossings: netlists
+crossings: netlists layout
 	$(PYTHON) crossings/run.py
 
 pending:

@@ -176,22 +176,3 @@ C {devices/lab_pin.sym} 2880 300 0 0 {name=l84 sig_type=std_logic lab=NR}
 C {devices/lab_pin.sym} 2920 330 0 1 {name=l85 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2920 300 0 1 {name=l86 sig_type=std_logic lab=VSS}
 T {diode for the M6 copy} 2960 280 0 0 0.25 0.25 {}
-T {Estimated wire loads, removed once the amplifier is drawn} 0 850 0 0 0.3 0.3 {}
-C {devices/capa.sym} 0 950 0 0 {name=CW1 value=20f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 0 920 0 1 {name=l67 sig_type=std_logic lab=OUT1}
-C {devices/lab_pin.sym} 0 980 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 300 950 0 0 {name=CW2 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 920 0 1 {name=l69 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 300 980 0 1 {name=l70 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 600 950 0 0 {name=CW3 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 920 0 1 {name=l71 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 600 980 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 900 950 0 0 {name=CW4 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 920 0 1 {name=l73 sig_type=std_logic lab=CZ}
-C {devices/lab_pin.sym} 900 980 0 1 {name=l74 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1200 950 0 0 {name=CW5 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 920 0 1 {name=l75 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 1200 980 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1500 950 0 0 {name=CW6 value=5f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 920 0 1 {name=l77 sig_type=std_logic lab=VGZ}
-C {devices/lab_pin.sym} 1500 980 0 1 {name=l78 sig_type=std_logic lab=VSS}
