@@ -5,10 +5,11 @@ NETLISTS := $(CELLS:%=build/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON ?= /usr/bin/python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout main test pytest signoff pending ladder crossings clean
+.PHONY: all netlists layout layout-png main test pytest signoff pending ladder crossings clean
 
 all: main
 
@@ -28,6 +29,10 @@ build/gds/erramp.gds: layout/erramp.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/erramp.magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no GDS for erramp"; tail -20 build/erramp.magic.log; exit 1; }
+
+# Picture of the layout for the documents, outside CI; needs a Python with the klayout module
+layout-png: build/gds/erramp.gds
+	$(KLAYOUT_PYTHON) layout/erramp_png.py $< doc/erramp_layout.png
 
 # Regenerate the ladder schematic from its script
 ladder:

@@ -2,10 +2,15 @@
 
 It also prints where the nulling zero sits against the output pole
 (measure/nulling.py) and the start-up comparator's margin VA - VR.
+
+M6, MZ and Cc are found in the amplifier's netlist by model and nets, not
+by name: Magic's extraction numbers its devices and splits M6 into fingers,
+so each value is summed over the pieces found.
 """
 
 import re
 import sys
+from pathlib import Path
 
 from measure import MeasureError, nulling
 from measure.loop import read_run, worst_margin
@@ -17,6 +22,61 @@ CODES = (0, 16, 31)
 OUT1 = "xdut.xamp.out1"
 # well below the nulling branch's own corner 1/(2 pi Cc RZ), near 3 MHz
 ADMITTANCE_HZ = 100e3
+AMPLIFIER = "erramp"
+PREFIX = "xdut.xamp"
+# Vector, model, the nets at the device's ends and the probe of its inner device
+PROBED = (
+    ("gm6", "sky130_fd_pr__pfet_01v8", {"vref", "vddi"}, "@m.{}.msky130_fd_pr__pfet_01v8[gm]"),
+    ("gz", "sky130_fd_pr__nfet_01v8_lvt", {"cz", "out1"}, "@m.{}.msky130_fd_pr__nfet_01v8_lvt[gds]"),
+    ("cc", "sky130_fd_pr__cap_mim_m3_1", {"cz", "vref"}, "@c.{}.c1[capacitance]"),
+)
+
+
+def amplifier_devices(text):
+    """(name, nodes, model) of every instance in the amplifier's subcircuit, all in lower case."""
+    lines, inside = [], False
+    for raw in text.splitlines():
+        line = raw.strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == AMPLIFIER
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif inside:
+            lines.append(line)
+    devices = []
+    for line in lines:
+        words = line.split()
+        head = []
+        for word in words:
+            if "=" in word:
+                break
+            head.append(word)
+        if words[0].startswith("x") and len(head) >= 3:
+            devices.append((head[0], head[1:-1], head[-1]))
+    return devices
+
+
+def ends(nodes):
+    """Drain and source of a MOS, or both plates of a capacitor."""
+    return {nodes[0], nodes[2]} if len(nodes) == 4 else set(nodes)
+
+
+def probes(text):
+    """ngspice lines that sum gm6 over M6's fingers, and MZ's gds and Cc over their pieces."""
+    devices = amplifier_devices(text)
+    lines = []
+    for vector, model, nets, probe in PROBED:
+        names = [name for name, nodes, kind in devices if kind == model and ends(nodes) == nets]
+        if not names:
+            raise deck.BenchError(f"the {AMPLIFIER} netlist has no {model} between {' and '.join(sorted(nets))}")
+        lines.append(f"let {vector} = 0")
+        lines += [f"let {vector} = {vector} + " + probe.format(f"{PREFIX}.{name}") for name in names]
+    return "\n".join(lines)
 
 
 def broken_assembly():
@@ -33,9 +93,7 @@ def injection_runs(code, vdd):
     """Double injection at the break: vref on the amplifier side with the load, vref_core on the core side."""
     name = f"code{code}"
     analysis = f"""
-let gm6 = @m.xdut.xamp.xm6.msky130_fd_pr__pfet_01v8[gm]
-let gz = @m.xdut.xamp.xmz.msky130_fd_pr__nfet_01v8_lvt[gds]
-let cc = @c.xdut.xamp.xcc.c1[capacitance]
+{probes(Path(deck.environment("SIGNOFF_NETLIST")).read_text())}
 let start_margin = (v(xdut.va) - v(xdut.xstart.vr)) * 1e3
 print gm6 gz cc start_margin
 ac dec 20 100 100meg

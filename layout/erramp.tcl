@@ -395,6 +395,22 @@ foreach {name layer x1 y1 x2 y2 use} {
     port class inout
 }
 
+# Name the inner nets too: an extraction that fails LVS keeps only drawn names, and the benches find devices by net
+foreach {name layer x1 y1 x2 y2} {
+    OUT1 metal2 41.0 59.85 42.0 60.15
+    N1 metal2 18.0 60.85 19.0 61.15
+    CZ metal2 60.0 62.85 61.0 63.15
+    VGZ metal2 60.0 63.85 61.0 64.15
+    X metal2 66.0 64.85 67.0 65.15
+    NR metal2 67.0 65.85 68.0 66.15
+    NS metal2 17.0 16.85 18.0 17.15
+} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+box values 3.0 [expr {$tail_y - 0.115}] 4.0 [expr {$tail_y + 0.115}]
+label TAIL c metal1
+
 select top cell
 file mkdir build/gds
 gds write build/gds/erramp.gds

@@ -3,7 +3,7 @@
 import pytest
 
 from benches import deck
-from benches.loop import broken_assembly, small_signal
+from benches.loop import broken_assembly, probes, small_signal
 from benches.trimfar import offset_assembly
 
 
@@ -115,3 +115,52 @@ def test_loop_small_signal_fails_on_a_missing_value(missing):
 def test_loop_small_signal_fails_with_mz_off():
     with pytest.raises(deck.BenchError):
         small_signal("code16", loop_values(gz=[0.0]))
+
+
+EXTRACTED = """* erramp, extracted by Magic
+.subckt erramp VDDI VSS NBIAS INM INP START VREF
+X4 cz vgz out1 out1 sky130_fd_pr__nfet_01v8_lvt ad=6.38 pd=44.58 as=6.38 ps=44.58 w=22 l=1
+X5 VREF out1 VDDI VDDI sky130_fd_pr__pfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.5
+X7 VDDI out1 VREF VDDI sky130_fd_pr__pfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.5
+X8 x x VDDI VDDI sky130_fd_pr__pfet_01v8 ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=0.5
+X19 cz VREF sky130_fd_pr__cap_mim_m3_1 l=31 w=31
+C0 VREF VSS 1.2f
+.ends erramp
+.subckt core VREF VA
+X1 VREF VA VDDI VDDI sky130_fd_pr__pfet_01v8 w=10 l=0.5
+.ends core
+"""
+
+SCHEMATIC = """.subckt erramp VDDI VSS NBIAS INM INP START VREF
+XM6 VREF OUT1 VDDI VDDI sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' mult=1 m=1
+XCC CZ VREF sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
+XMZ CZ VGZ OUT1 OUT1 sky130_fd_pr__nfet_01v8_lvt L=1 W=22 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
++ mult=1 m=1
+.ends
+"""
+
+
+def test_probes_sum_the_fingers_of_an_extraction():
+    print("finding M6, MZ and Cc in an extracted amplifier")
+    lines = probes(EXTRACTED).splitlines()
+    assert "let gm6 = gm6 + @m.xdut.xamp.x5.msky130_fd_pr__pfet_01v8[gm]" in lines
+    assert "let gm6 = gm6 + @m.xdut.xamp.x7.msky130_fd_pr__pfet_01v8[gm]" in lines
+    assert "let gz = gz + @m.xdut.xamp.x4.msky130_fd_pr__nfet_01v8_lvt[gds]" in lines
+    assert "let cc = cc + @c.xdut.xamp.x19.c1[capacitance]" in lines
+    assert not any(".x8." in line or ".x1." in line for line in lines)
+
+
+def test_probes_read_the_schematic_names():
+    print("finding M6, MZ and Cc in the schematic netlist")
+    lines = probes(SCHEMATIC).splitlines()
+    assert lines == ["let gm6 = 0", "let gm6 = gm6 + @m.xdut.xamp.xm6.msky130_fd_pr__pfet_01v8[gm]",
+                     "let gz = 0", "let gz = gz + @m.xdut.xamp.xmz.msky130_fd_pr__nfet_01v8_lvt[gds]",
+                     "let cc = 0", "let cc = cc + @c.xdut.xamp.xcc.c1[capacitance]"]
+
+
+def test_probes_fail_without_the_nulling_device():
+    text = "\n".join(line for line in EXTRACTED.splitlines() if not line.startswith("X4 "))
+    with pytest.raises(deck.BenchError):
+        probes(text)
+
