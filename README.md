@@ -62,11 +62,12 @@ The power-down current comes straight from the kit's device models, which do not
 
 ## Using it
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, xschem, GNU make, Debian's Python 3 with numpy and pytest, and the `signoff` command. `signoff` is the project's sign-off tool: a run is signed off only when its last line is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`, which is not a sign-off.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, xschem, Magic, GNU make, Debian's Python 3 with numpy and pytest, and the `signoff` command. `signoff` is the project's sign-off tool: a run is signed off only when its last line is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`, which is not a sign-off.
 
 ```
 make        # netlist the leaf cells and run the main bench at tt: prints VREF and the supply current
 make test   # what CI runs: netlists, the pytest tests, signoff on every configuration, the pending list
+make layout-png   # redraw doc/erramp_layout.png; needs a Python with the klayout module in $PYTHON_EXE
 ```
 
 `.ci/run` installs what the tests import and then calls `make test`.
@@ -92,14 +93,25 @@ python3 -m trim table      # nominal VREF and step for every code
 
 It reads the resistor values of the core and the ladder from the netlists in `build/`, fits the amplifier offset that puts its model of the core on the measurement, solves the core at every code with that offset, and picks the code nearest 1.2 V. A missing or implausible measurement stops it with an error.
 
+## Error amplifier layout
+
+The error amplifier is the first drawn block. `make layout` runs `layout/erramp.tcl` in Magic, which generates the kit's devices, places and wires them, and writes `build/gds/erramp.gds`. `signoff/erramp.toml` checks it alone (DRC, LVS and the input offset), and `signoff/matrim.toml` simulates Magic's extraction of it, with capacitance, in every bench.
+
+![Error amplifier layout](doc/erramp_layout.png)
+
+The input pair is a two-row common-centroid array of W = 12 um units (ABBA over BAAB) with dummies at the row ends, in its own deep n-well tied to VDDI, with its p-well on TAIL. The mirror is an ABBA row of W = 3 um units with end dummies. MZ and its replica M11 sit in two deep n-well islands side by side, 6.3 um apart, since their bodies are on different nets (OUT1 and X). Every nfet outside the deep n-wells has a p-tap ring on VSS, and every pfet an n-tap ring on VDDI. Cc sits at the right, with its metal4 top plate on CZ.
+
+Magic numbers the extracted devices and splits M6 into its twelve fingers, so the loop bench finds M6, MZ and Cc by model and nets and sums over their pieces. The inner nets are labelled in the layout so that an extraction that fails LVS still carries their names. Two planted faults act on the layout: Cc's bottom plate on OUT1, which LVS must catch, and MZ's gate on VDDI, which zero_pole_high must catch.
+
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
 | `xschem/` | the six leaf cells (power, bias, erramp, core, ladder, corestart); `ladder.sch` is written by `ladder_sch.py` |
+| `layout/` | the Magic script of the error amplifier's layout and the generator of its picture |
 | `spice/matrim.spice` | the assembly |
 | `benches/` | ngspice decks and the command benches run by signoff |
 | `trim/`, `measure/` | the production trim and the measurements that the benches use |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with the inputs they use in `tests/cases/` |
-| `doc/` | the design review table and the notes on design failures |
+| `doc/` | the design review table, the notes on design failures and the layout picture |
