@@ -1,6 +1,6 @@
 # Error amplifier layout
 
-# Generate the devices before any unit change
+# Generate every device before any unit change: under microns the generator draws undersized contacts
 set pair_unit [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 12 l 6 nf 1 guard 1 topc 1 botc 0 viagb 100]
 set mirror_unit [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 3 l 10 nf 1 guard 1 topc 0 botc 1 viagt 100]
 set m6_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 10 l 0.5 nf 12 guard 1 topc 0 botc 1 viagt 100]
@@ -350,7 +350,8 @@ foreach {net x} {VREF 63.5 X 64.7 NR 65.9} {
     via2 $x $track($net)
 }
 
-# Cc: top plate on CZ, bottom plate on VREF through the kit's metal4 strip
+# Cc: top plate on CZ, bottom plate on VREF through the kit's metal4 strip.
+# The via3 pads stay 1.34 um clear of the bottom plate's metal3 (capm.11).
 set cc_x 92.5
 set cc_y 40.0
 place $cc_cell XCC $cc_x $cc_y
