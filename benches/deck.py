@@ -101,8 +101,12 @@ def simulate(name, text):
 
 
 def started(vref, va):
-    """Whether the core has started: VREF between 1.1 and 1.3 V and VA above 0.5 V."""
-    return 1.1 < vref < 1.3 and va > 0.5
+    """Whether the core has started: VREF between 1.0 and 1.3 V and VA above 0.5 V.
+
+    Code 0 at 105 C sits near 1.09 V on a running core, while the false
+    states found so far park VREF near 0.75 V or at the supply.
+    """
+    return 1.0 < vref < 1.3 and va > 0.5
 
 
 def settle(name, code, vdd, temp, assembly=None):

@@ -20,6 +20,8 @@ from . import deck
 CODES = (0, 16, 31)
 # the amplifier's first-stage output, the gate of M6
 OUT1 = "xdut.xamp.out1"
+# the internal supply behind the header
+SUPPLY = "xdut.vddi"
 # well below the nulling branch's own corner 1/(2 pi Cc RZ), near 3 MHz
 ADMITTANCE_HZ = 100e3
 AMPLIFIER = "erramp"
@@ -104,6 +106,7 @@ ac dec 20 100 100meg
 wrdata {name}_current.dat v(vref) v(vref_core) i(Vinj)
 alter Iinj ac = 0
 alter CG2 = 1
+alter CG3 = 1
 alter I1 ac = 1
 ac lin 1 {ADMITTANCE_HZ:g} {ADMITTANCE_HZ:g}
 let y1_re = real(1 / v({OUT1}))
@@ -120,8 +123,11 @@ print y2_re y2_im
 """
     # the admittance runs hold one node at AC ground with 1 F, which the
     # loop runs see as 1e-18 F, and drive the other with a test current
+    # VDDI is held too: with VREF held, M6's whole gm current would move VDDI
+    # through the header, and M4 would feed it back to OUT1 as a lagging
+    # negative conductance that reads as negative capacitance
     injection = "\n".join(["Vinj vref_core vref dc 0 ac 1", "Iinj 0 vref dc 0 ac 0", f"CG1 {OUT1} 0 1e-18",
-                           "CG2 vref 0 1e-18", f"I1 0 {OUT1} dc 0 ac 0"])
+                           "CG2 vref 0 1e-18", f"CG3 {SUPPLY} 0 1e-18", f"I1 0 {OUT1} dc 0 ac 0"])
     values = deck.linear_run(name, f"Matrim loop gain at code {code}", code, vdd, analysis, extra=injection,
                              ports="vref vref_core", assembly=broken_assembly())
     folder = deck.run_folder()

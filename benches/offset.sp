@@ -3,11 +3,9 @@
 .param vdd=1.8
 VDDI vddi 0 {vdd}
 
-* bias lines from kit diodes at the bias cell's 1 uA unit
+* NBIAS from a kit diode at the bias cell's 1 uA unit
 IN vddi nbias 1u
 XDN nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-IP pbias 0 1u
-XDP pbias pbias vddi vddi sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VA level on the positive input, output fed back to the tap input
 VINP inp 0 0.72

@@ -31,6 +31,8 @@ def test_started_needs_vref_and_va_in_range():
     assert not deck.started(0.01, 0.72)
     assert not deck.started(1.35, 0.72)
     assert not deck.started(1.2, 0.3)
+    assert deck.started(1.09, 0.57)
+    assert not deck.started(0.75, 0.6)
 
 
 def test_nodesets_keep_only_the_macro(tmp_path, monkeypatch):
