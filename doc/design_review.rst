@@ -9,7 +9,9 @@ now in the design, and the bench, test or run that covers it. Rows 14, 18
 and 19 are the cases of a second review, read from the plan and the
 specification alone. A later reader checked the plan as changed during the
 first cut, with the kit's models and short device runs, and rows 15 to 17 are
-that review's findings. Coverage marked *pending* is listed in
+that review's findings. Rows 20 to 26 come from a review of the first cut as
+built, run at seven corners beyond the three of the lock, with the kit's poly
+resistors run one at a time against temperature and in noise analysis. Coverage marked *pending* is listed in
 ``signoff/pending``.
 
 .. list-table::
@@ -52,8 +54,8 @@ that review's findings. Coverage marked *pending* is listed in
        until VA exceeds the VBE of a reference PNP of Q1's unit, fed from the
        bias unit with about an eighth of Q1's current at tt (row 16). The comparator runs whenever VDDI is
        up, so it re-arms on every PD release, and PD pulls VREF to 0 V.
-     - ``wake`` at every corner; the 30 ns PD pulse at ss_cold and wake on
-       mismatch samples are *pending*
+     - ``wake`` at every corner; ``pulse`` (wake_after_pulse) at every
+       corner; wake_up_samples on ten samples at ss_cold
    * - 4
      - The kit's PNP with a purely PTAT current has its zero-TC output near
        1.225 V, so trimmed to 1.2 V the box is 11 to 14 mV before any trim
@@ -159,8 +161,8 @@ that review's findings. Coverage marked *pending* is listed in
      - The reference PNP is now the same unit as Q1, fed 0.47 uA from the
        bias unit at its own L, and the comparator pair and mirror are
        16 um2 per device. The loop bench prints VA - VR.
-     - ``loop`` at every corner (start_margin_mv); wake on cold mismatch
-       samples is *pending*
+     - ``loop`` at every corner (start_margin_mv); wake_up_samples on ten
+       samples at ss_cold, and 30 samples in ``doc/crossings.md``
    * - 17
      - The trim row's ten samples land within about seven codes of 16, so a
        step-scale error of 2 % in the trim model, which fails at codes 0
@@ -181,8 +183,8 @@ that review's findings. Coverage marked *pending* is listed in
        ties MZ's gate to VDDI: at tt the margin is still 58.4 deg while z/p2
        is 5.7 to 6.9.
      - ``loop`` at every corner (zero_pole_low, zero_pole_high); the
-       ``[[fault]]`` nulling_gate_at_vddi; ``tests/test_measure_nulling.py``.
-       Measured on the schematic until the amplifier is drawn and extracted
+       ``[[fault]]`` nulling_gate_at_vddi, now planted in the layout;
+       ``tests/test_measure_nulling.py``. Measured on the extracted amplifier
    * - 19
      - The plan released START when a mirror of the Q1 branch reached a
        quarter of its current, but RP carries that current while both PNPs
@@ -198,3 +200,80 @@ that review's findings. Coverage marked *pending* is listed in
        commit 69a29b0, not kept in CI.
      - ``trimfar`` at every corner wakes the core with +-3.5 mV at 27 C;
        the runs at ss_cold above
+   * - 20
+     - On every PD release VREF rises to 1.57 to 1.95 V before it settles.
+       OUT1 starts near 0 V, M6 draws about 400 uA, VDDI sags across the
+       header and MZ saturates, so Cc cannot hold OUT1. A converter that
+       samples soon after wake sees up to the supply.
+     - blocks the product's use
+     - Not fixed. Four trials are recorded in ``doc/failures.md``: diodes
+       across MZ, a PMOS holding OUT1 at VDDI, a bias-derived limiter in
+       series with M6 (peak 1.24 V at tt, but PSRR 26.7 dB and wake 3.92 us
+       at ss_cold), and a limiter switched by START (peaks 1.21 to 1.65 V,
+       but wake 4.0 to 4.6 us).
+     - project row wake_peak (at most 1.26 V, every corner, from ``wake``);
+       *pending* with its best figure
+   * - 21
+     - From the running state at ss_cold, PD pulses of 30 to 100 ns leave
+       the bias dead and VREF parked near 0.75 V, and 150 ns wakes in
+       5.08 us. The kick capacitor follows VDDI below VSS on PD entry.
+     - blocks wake-up in duty-cycled use
+     - The bias cell's start-up is level-sensitive: it injects while the
+       beta multiplier's current is absent and a copy of that current turns
+       it off, so it does not depend on what PD did before.
+     - project row wake_after_pulse (``pulse``: 30, 100 and 300 ns from the
+       settled running state, every corner); the crossings record
+       (``doc/crossings.md``)
+   * - 22
+     - The trim cancels a constant error with a PTAT step, which leaves a
+       tilt of about half that error. With the first amplifier's offset
+       (1.25 mV, 1 sigma) the untrimmed spread was 16 mV and forced offsets
+       of 1.5 and 3.5 mV gave 74 and 135 ppm/C after trim.
+     - blocks tempco
+     - The pair is 288 um2 per device in its own deep n-well, the mirror a
+       long pfet_01v8_lvt, and the RP shunts were tuned again once the
+       offset's mean was near zero. The offset is 0.51 mV (1 sigma, 200
+       samples, extracted, tt) against a budget of 0.5 mV. A larger pair
+       lowers it, but its gate capacitance on the tap cost 13 deg of phase
+       margin at ss_cold, so the budget row stays open.
+     - locked tempco on ten samples at every corner; input_offset in
+       ``signoff/erramp.toml`` (*pending*, four trials in
+       ``signoff/pending``)
+   * - 23
+     - The trim accepted untrimmable parts: 1.33 V gave code 0 with +47 mV
+       predicted and exit 0.
+     - ships bad parts
+     - The trim stops with an error and a non-zero exit when the predicted
+       error at the chosen code exceeds half the largest step plus the
+       computation budget.
+     - ``tests/test_trim.py`` (parts at 1.33 and 1.07 V, just inside and just
+       outside the range)
+   * - 24
+     - Phase margin 53.4 deg at ss, -40 C, 1.62 V with low resistors and
+       capacitors.
+     - blocks phase_margin at a crossing
+     - Cc at 1.9 pF, the nulling in weak inversion and the mirror at
+       W = 12 um, which keeps M1 out of triode at ss_cold. The loop bench
+       now holds VDDI as well as VREF when it reads C1, since the supply
+       path through the header read as negative capacitance there.
+     - ``loop`` at ss_cold_lowrc in ``doc/crossings.md``
+   * - 25
+     - The zero over the output pole is 0.70 at sf and 1.45 at fs, because
+       the replica copied M6 with a PMOS and MZ with an NMOS, so the ratio
+       of their mobilities entered RZ gm6.
+     - the distinguishing technique
+     - MZ and its replica M11 run in weak inversion, fed by copies of M6's
+       current, so RZ is set by the thermal voltage over a fixed fraction
+       of M6's current. RZ gm6 still spreads by about 30 % (1 sigma) over
+       mismatch samples, from the replica's small copies of M6.
+     - ``loop`` at sf and fs in ``doc/crossings.md``
+   * - 26
+     - ngspice keeps no temperature law and no thermal noise for the
+       res_xhigh_po body, so the tempco and noise rows judged a resistor law
+       that silicon will not have.
+     - the tempco row's figure is not the silicon figure
+     - RA, RT, RS, RB, the RP shunts and the bias resistor are res_high_po,
+       whose tc1 and noise ngspice keeps, and RP and the ladder were fitted
+       again. The ladder stays res_xhigh_po; its share waits for the model.
+     - ``tempco`` and ``noise`` on the changed core; the model's estimate is
+       *pending*

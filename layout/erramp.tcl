@@ -10,7 +10,7 @@ set sink_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 8 l 2 n
 set m15_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 2 nf 1 guard 1 topc 1 botc 0 viagb 100]
 set m9_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 2 nf 1 guard 1 topc 1 botc 0 viagb 100]
 set m8_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100]
-set mz_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 22 l 1 nf 1 guard 1 topc 1 botc 0 viagb 100]
+set mz_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 24.3 l 1 nf 1 guard 1 topc 1 botc 0 viagb 100]
 set m11_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 16 l 1 nf 1 guard 1 topc 1 botc 0 viagb 100]
 set cc_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 31 l 31]
 
@@ -316,18 +316,18 @@ set mz_x 59.0
 set m11_x 71.5
 set island_y 40.0
 place $mz_cell XMZ $mz_x $island_y
-nring [left $mz_x 1] $island_y 22
+nring [left $mz_x 1] $island_y 24.3
 stack [left $mz_x 1] 45.0
 vwire metal3 [left $mz_x 1] 44.8 [expr {$track(OUT1) + 0.2}] 0.4
 via2 [left $mz_x 1] $track(OUT1)
 stack [right $mz_x 1] 45.0
 vwire metal3 [right $mz_x 1] 44.8 [expr {$track(CZ) + 0.2}] 0.4
 via2 [right $mz_x 1] $track(CZ)
-vwire metal1 $mz_x [ngate $island_y 22] [expr {$track(VGZ) + 0.2}]
+vwire metal1 $mz_x [ngate $island_y 24.3] [expr {$track(VGZ) + 0.2}]
 via1 $mz_x $track(VGZ)
-deepwell 55.92 26.505 62.08 53.495
-welltap 57.2 53.525
-vwire metal1 57.2 53.4 59.2
+deepwell 55.92 25.355 62.08 54.645
+welltap 57.2 54.675
+vwire metal1 57.2 54.55 59.2
 via1 57.2 $track(VDDI)
 
 place $m11_cell XM11 $m11_x $island_y

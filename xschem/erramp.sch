@@ -105,13 +105,14 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 T {twice M15, sinks the
 M10 and M11 copies} 2050 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2320 370 2 1 {name=MZ L=1 W=22 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2320 370 2 1 {name=MZ L=1 W=24.3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
 T {triode nulling device in weak inversion
-1.4 x M11, RZ gm6 near 7 at every corner
+1.52 x M11, puts the zero between 0.7 and 1.3
+of the output pole at every corner and crossing
 deep n-well, body on OUT1} 2460 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 490 0 0 {name=CC model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 T {about 1.9 pF, top plate on CZ

@@ -68,6 +68,7 @@ You need the SKY130 kit under `$PDK_ROOT`, ngspice, xschem, Magic, GNU make, Deb
 make        # netlist the leaf cells and run the main bench at tt: prints VREF and the supply current
 make test   # what CI runs: netlists, the pytest tests, signoff on every configuration, the pending list
 make layout-png   # redraw doc/erramp_layout.png; needs a Python with the klayout module in $PYTHON_EXE
+make crossings    # the shortest benches at the crossings of the ranges, outside CI; writes doc/crossings.md
 ```
 
 `.ci/run` installs what the tests import and then calls `make test`.
@@ -91,7 +92,7 @@ python3 -m trim choose --vref 1.1873
 python3 -m trim table      # nominal VREF and step for every code
 ```
 
-It reads the resistor values of the core and the ladder from the netlists in `build/`, fits the amplifier offset that puts its model of the core on the measurement, solves the core at every code with that offset, and picks the code nearest 1.2 V. A missing or implausible measurement stops it with an error.
+It reads the resistor values of the core and the ladder from the netlists in `build/`, fits the amplifier offset that puts its model of the core on the measurement, solves the core at every code with that offset, and picks the code nearest 1.2 V. A missing or implausible measurement stops it with an error, and so does a part whose predicted error at the chosen code exceeds half the largest step plus 0.5 mV: such a part cannot be trimmed and the command exits non-zero.
 
 ## Error amplifier layout
 
@@ -99,7 +100,7 @@ The error amplifier is the first drawn block. `make layout` runs `layout/erramp.
 
 ![Error amplifier layout](doc/erramp_layout.png)
 
-The input pair is a two-row common-centroid array of W = 12 um units (ABBA over BAAB) with dummies at the row ends, in its own deep n-well tied to VDDI, with its p-well on TAIL. The mirror is an ABBA row of W = 3 um units with end dummies. MZ and its replica M11 sit in two deep n-well islands side by side, 6.3 um apart, since their bodies are on different nets (OUT1 and X). Every nfet outside the deep n-wells has a p-tap ring on VSS, and every pfet an n-tap ring on VDDI. Cc sits at the right, with its metal4 top plate on CZ.
+The input pair is a two-row common-centroid array of W = 12 um units (ABBA over BAAB) with dummies at the row ends, in its own deep n-well tied to VDDI, with its p-well on TAIL. The mirror is an ABBA row of W = 6 um units with end dummies. MZ and its replica M11 sit in two deep n-well islands side by side, 6.3 um apart, since their bodies are on different nets (OUT1 and X). Every nfet outside the deep n-wells has a p-tap ring on VSS, and every pfet an n-tap ring on VDDI. Cc sits at the right, with its metal4 top plate on CZ.
 
 Magic numbers the extracted devices and splits M6 into its twelve fingers, so the loop bench finds M6, MZ and Cc by model and nets and sums over their pieces. The inner nets are labelled in the layout so that an extraction that fails LVS still carries their names. Two planted faults act on the layout: Cc's bottom plate on OUT1, which LVS must catch, and MZ's gate on VDDI, which zero_pole_high must catch.
 
