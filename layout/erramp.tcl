@@ -2,7 +2,7 @@
 
 # Generate every device before any unit change: under microns the generator draws undersized contacts
 set pair_unit [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 12 l 6 nf 1 guard 1 topc 1 botc 0 viagb 100]
-set mirror_unit [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 6 l 10 nf 1 guard 1 topc 0 botc 1 viagt 100]
+set mirror_unit [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 3 l 10 nf 1 guard 1 topc 0 botc 1 viagt 100]
 set m6_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 10 l 0.5 nf 12 guard 1 topc 0 botc 1 viagt 100]
 set copy_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8 l 0.5 nf 1 guard 1 topc 0 botc 1 viagt 100]
 set m5_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 12 l 2 nf 1 guard 1 topc 1 botc 0 viagb 100]
@@ -189,9 +189,9 @@ via2 $inp_x $track(INP)
 vwire metal3 $inm_x [expr {$track(INM) - 0.2}] [expr {$pair_y0 + 24.9}] 0.4
 via2 $inm_x $track(INM)
 
-# Mirror: W = 6 units, ABBA with dummies, gates on M3's drains
-set mirror_y 75.74
-set mirror_gate [pgate $mirror_y 6]
+# Mirror: W = 3 units, ABBA with dummies, gates on M3's drains
+set mirror_y 77.24
+set mirror_gate [pgate $mirror_y 3]
 set mirror_out1_y [expr {$mirror_y + 0.9}]
 set units_of_m3 0
 set units_of_m4 0
@@ -200,18 +200,18 @@ foreach kind {D A B B A D} column {0 1 2 3 4 5} {
     set x [expr {5.8 + 11.6 * $column}]
     set source [left $x 10]
     set drain [right $x 10]
-    pring $source $mirror_y 6
+    pring $source $mirror_y 3
     switch $kind {
         D {
             place $mirror_unit XDUMMY_MIRROR$dummies $x $mirror_y
             incr dummies
-            pring $drain $mirror_y 6
-            pdiode $x $mirror_y 6 10
+            pring $drain $mirror_y 3
+            pdiode $x $mirror_y 3 10
         }
         A {
             place $mirror_unit XM3_$units_of_m3 $x $mirror_y
             incr units_of_m3
-            pdiode $x $mirror_y 6 10
+            pdiode $x $mirror_y 3 10
         }
         B {
             place $mirror_unit XM4_$units_of_m4 $x $mirror_y

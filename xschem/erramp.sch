@@ -12,15 +12,15 @@ C {devices/ipin.sym} 720 400 0 1 {name=p6 lab=INP}
 C {devices/ipin.sym} 880 400 0 0 {name=p7 lab=START}
 C {devices/opin.sym} 2820 300 0 0 {name=p8 lab=VREF}
 T {Error amplifier: two-stage Miller, lvt input pair, MZ nulling device with replica bias} -100 -130 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 90 0 1 {name=M3 L=10 W=12 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 90 0 1 {name=M3 L=10 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt in strong inversion: low gm/I for a
-small offset at L=10, W=12 so that VSG at
-ss_cold leaves M1 in saturation} 210 50 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 90 0 0 {name=M4 L=10 W=12 nf=1 mult=1
+small offset, and headroom at L=10
+no systematic offset, as N1 sits near OUT1} 210 50 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 90 0 0 {name=M4 L=10 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0

@@ -100,7 +100,7 @@ The error amplifier is the first drawn block. `make layout` runs `layout/erramp.
 
 ![Error amplifier layout](doc/erramp_layout.png)
 
-The input pair is a two-row common-centroid array of W = 12 um units (ABBA over BAAB) with dummies at the row ends, in its own deep n-well tied to VDDI, with its p-well on TAIL. The mirror is an ABBA row of W = 6 um units with end dummies. MZ and its replica M11 sit in two deep n-well islands side by side, 6.3 um apart, since their bodies are on different nets (OUT1 and X). Every nfet outside the deep n-wells has a p-tap ring on VSS, and every pfet an n-tap ring on VDDI. Cc sits at the right, with its metal4 top plate on CZ.
+The input pair is a two-row common-centroid array of W = 12 um units (ABBA over BAAB) with dummies at the row ends, in its own deep n-well tied to VDDI, with its p-well on TAIL. The mirror is an ABBA row of W = 3 um units with end dummies. MZ and its replica M11 sit in two deep n-well islands side by side, 6.3 um apart, since their bodies are on different nets (OUT1 and X). Every nfet outside the deep n-wells has a p-tap ring on VSS, and every pfet an n-tap ring on VDDI. Cc sits at the right, with its metal4 top plate on CZ.
 
 Magic numbers the extracted devices and splits M6 into its twelve fingers, so the loop bench finds M6, MZ and Cc by model and nets and sums over their pieces. The inner nets are labelled in the layout so that an extraction that fails LVS still carries their names. Two planted faults act on the layout: Cc's bottom plate on OUT1, which LVS must catch, and MZ's gate on VDDI, which zero_pole_high must catch.
 

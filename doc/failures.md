@@ -44,5 +44,11 @@ The replica copied M6's DC level with a PMOS diode and MZ with an NMOS, so the r
 ## Bias dead after short PD pulses
 The bias start-up kick capacitor followed VDDI below VSS on PD entry, so PD pulses of 30 to 100 ns from the running state at ss_cold left the bias dead and VREF at 0.72 to 0.76 V. The kick is replaced by a level-sensitive start-up that injects while the beta multiplier's current is absent and is shut off by a copy of that current, so start-up no longer depends on what PD did before.
 
+## Input pair near triode at ss_cold with low resistors
+With mismatch samples at ss, -40 C, 1.62 V and low resistors and capacitors, the lvt mirror's VSG of about 1.1 V left M1 0.1 V of VDS, and one sample of ten read a loop gain of the wrong sign at 100 Hz (loop bench, crossings configuration, schematic). A mirror of W = 12 um gave the pair more headroom, but it lifted N1 above OUT1 and put a systematic offset of -0.5 mV at the amplifier's input that changed with temperature, which bent the trimmed curve down by 5 mV at 105 C. Moving M6 and its copies to pfet_01v8_lvt to lift OUT1 as well broke the output stage when hot (60 mV of offset at ff_hot). The mirror is back at W = 6 um, and the case stays in the crossings record.
+
+## Negative node capacitance in the loop bench
+The loop bench read C1 from OUT1's admittance with VREF held at AC ground. M6's whole gm current then flowed through the header, and VDDI fed it back to OUT1 through M4 as a lagging negative conductance, so some samples at ss_cold read C1 below zero and the bench stopped. The admittance runs now hold VDDI at AC ground too.
+
 ## Open: VREF overshoots at wake-up
 The wake bench meets its row (1.01 to 1.39 us in the signoff run on 4649989), but in that run's wake transients VREF rises to 1.77 V at tt, 1.59 V at ss_cold and 1.92 V at ff_hot before it settles. A transient at tt with the inner nodes saved shows two fast rises. In power-down VDDI is at 0 V and so is OUT1, the gate of M6. When the header restores VDDI, OUT1 is coupled up to only about 0.5 V, so M6 charges VREF to 0.6 V within 50 ns and pulls VDDI down to 1.59 V. Later, once the PNPs conduct and VA exceeds the tap, the input pair and START pull OUT1 down to 0.38 V, and VREF goes from 0.85 to 1.55 V in about 20 ns, far faster than the 7 V/us that the Miller path through MZ and Cc should allow. In that rise M6 draws about 400 uA, VDDI sags by 0.19 V across the header, VGZ falls with VDDI, and MZ saturates at a few microamps, so Cc cannot hold OUT1. Two trials left the peak unchanged: anti-parallel diodes across MZ, and a PMOS that held OUT1 at VDDI until the bias lines ran (the bias lines come up within 10 ns, so it let go at once). Two more trials limited M6's current (wake and psrr benches at tt, ss_cold and ff_hot on scratch copies of the amplifier, not kept). A series PMOS on M6 biased from the bias lines, with a replica limiter, held the peak to 1.24 V at tt and 1.46 V at ff_hot, but cost PSRR (26.7 dB at ss_cold) and slowed wake at ss_cold to 3.92 us. A limiter switched by START, with its gate pulled from PBIAS, gave peaks of 1.28, 1.21 and 1.65 V at tt, ss_cold and ff_hot, but wake took 4.0 to 4.6 us, because OUT1 winds down while M6 is limited and must recover afterwards. MZ in weak inversion passes at most about a tenth of M6's current, which is less than the Cc/CL share that slewing needs, so the Miller hold breaks in any fast rise. The peak stays open in `signoff/pending` with its best figure.
