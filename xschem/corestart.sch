@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 480 0 0 0 {name=l27 sig_type=std_logic lab=CD}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l28 sig_type=std_logic lab=VDDI}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l29 sig_type=std_logic lab=VDDI}
 T {mirror output: CO high while VA is below VR} 560 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=MT L=2 W=0.6 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 700 600 0 0 {name=MT L=2 W=2.4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -75,7 +75,8 @@ C {devices/lab_pin.sym} 720 570 0 1 {name=l30 sig_type=std_logic lab=CT}
 C {devices/lab_pin.sym} 680 600 0 0 {name=l31 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 720 630 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 600 0 1 {name=l33 sig_type=std_logic lab=VSS}
-T {0.3 uA tail: decision within about 50 ns} 760 580 0 0 0.25 0.25 {}
+T {1.2 uA tail: slews the 16 um2 mirror fast enough
+that START lets go within 0.1 us of VA passing VR} 760 580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MI1P L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
