@@ -34,38 +34,38 @@ The error amplifier's output is the reference. It drives two resistor branches i
 
 ## Results
 
-All figures below are from one `signoff run signoff/matrim.toml` on commit 7b83129 (run on 2026-12-25), planted fault included. The error amplifier is simulated from Magic's extraction of its layout (capacitance only) in every bench, and the other five blocks from their schematics. That run took 7 min 14 s of wall time on 8 cores and 37 min 55 s of CPU time (user and system, from `/usr/bin/time -v`).
+All figures below are from one `signoff run signoff/matrim.toml` on commit 4f6675e (run on 2026-12-25), planted fault included. The error amplifier is simulated from Magic's extraction of its layout (capacitance only) in every bench, and the other five blocks from their schematics. The rows hold at the three corners of the specification (tt, ss_cold, ff_hot) and at three project corners taken from the crossings: ss_cold_lowrc (ss, -40 C, 1.62 V, low resistors and capacitors), sf and fs (27 C, 1.8 V). That run took 5 min 5 s of wall time on 8 cores and 38 min 24 s of CPU time (user and system, from `/usr/bin/time -v`).
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
 | Untrimmed VREF at code 16, tt (function_typical) | 1.19 to 1.21 V | 1.1999 V | tt | extracted amplifier |
-| Untrimmed VREF at code 16, every corner (function_corners) | 1.15 to 1.25 V | 1.1963 to 1.1999 V | ff_hot | extracted amplifier |
-| Supply current (supply_current) | at most 40 uA | 29.0 uA | tt | extracted amplifier |
+| Untrimmed VREF at code 16, every corner (function_corners) | 1.15 to 1.25 V | 1.1963 to 1.2035 V | ff_hot, ss_cold_lowrc | extracted amplifier |
+| Supply current (supply_current) | at most 40 uA | 29.9 uA | tt | extracted amplifier |
 | Error after trim, 10 samples, 1.62 to 1.98 V, 27 C (vref_trimmed) | at most 4 mV | 2.77 mV | ff_hot, 1.62 V, sample 2 | extracted amplifier |
 | Tempco after trim, box method, -40 to 105 C, 10 samples (tempco) | at most 80 ppm/C | 65.9 ppm/C | ff_hot, sample 2 | extracted amplifier |
-| Trim range down, code 16 to 0, 27 C (trim_range_down) | at least 62 mV | 69.0 mV | ff_hot | extracted amplifier |
-| Trim range up, code 16 to 31, 27 C (trim_range_up) | at least 62 mV | 64.7 mV | ff_hot | extracted amplifier |
-| Largest step, 27 C (trim_step_max) | at most 5 mV | 4.36 mV | ss_cold | extracted amplifier |
-| Smallest step, 27 C (trim_step_min) | at least 3 mV | 4.28 mV | tt | extracted amplifier |
-| Wake-up to 0.1 %, 10 pF (wake_up) | at most 4 us | 2.52 us | ss_cold | extracted amplifier |
-| Phase margin, codes 0, 16 and 31 (phase_margin) | at least 55 deg | 70.2 deg | ss_cold | extracted amplifier |
-| PSRR at 10 kHz (psrr) | at least 30 dB | 35.6 dB | ss_cold | extracted amplifier |
+| Trim range down, code 16 to 0, 27 C (trim_range_down) | at least 62 mV | 68.8 mV | fs | extracted amplifier |
+| Trim range up, code 16 to 31, 27 C (trim_range_up) | at least 62 mV | 64.5 mV | fs | extracted amplifier |
+| Largest step, 27 C (trim_step_max) | at most 5 mV | 4.40 mV | sf | extracted amplifier |
+| Smallest step, 27 C (trim_step_min) | at least 3 mV | 4.27 mV | sf | extracted amplifier |
+| Wake-up to 0.1 %, 10 pF (wake_up) | at most 4 us | 2.30 us | ss_cold | extracted amplifier |
+| Phase margin, codes 0, 16 and 31 (phase_margin) | at least 55 deg | 57.3 deg | ss_cold_lowrc | extracted amplifier |
+| PSRR at 10 kHz (psrr) | at least 30 dB | 32.9 dB | ss_cold_lowrc | extracted amplifier |
 | VREF after a 100 us supply ramp (startup) | 1.15 to 1.25 V | 1.1963 V | ff_hot | extracted amplifier |
-| Power-down current, 105 C, 1.98 V (pd_current) | at most 300 nA | 0.033 nA | ff_hot | extracted amplifier |
+| Power-down current, 105 C, 1.98 V (pd_current) | at most 300 nA | 0.037 nA | sf | extracted amplifier |
 | Noise at 1 kHz, stretch row (noise) | at most 1 uV/rtHz | 1.02 uV/rtHz, missed | tt | extracted amplifier |
 | Model against transistors (model_agreement) | at most 1 mV | not built | tt | pending |
-| Trim of parts 40 mV off centre, project row (trim_far_parts) | at most 4 mV | 1.98 mV | tt | extracted amplifier |
-| Trim model against the transistor sweep, every code, project row (trim_prediction) | at most 0.5 mV | 0.16 mV | ss_cold | extracted amplifier |
-| Nulling zero over output pole, codes 0, 16 and 31, project rows (zero_pole_low, zero_pole_high) | 0.7 to 1.3 | 0.88 to 1.02 | ss_cold (low), ff_hot (high) | extracted amplifier |
-| Highest VREF after PD release, project row (wake_peak) | at most 1.26 V | 1.64 V, missed | tt | pending |
-| Wake-up after PD pulses of 30, 100 and 300 ns, project row (wake_after_pulse) | at most 4 us | 1.90 us | ss_cold | extracted amplifier |
-| Wake-up on 10 samples, project row (wake_up_samples) | at most 4 us | 4.008 us, missed | ss_cold, sample 7 | pending |
-| Phase margin on 10 samples, project row (phase_margin_samples) | at least 55 deg | 58.1 deg | ss_cold, sample 3 | extracted amplifier |
+| Trim of parts 40 mV off centre, project row (trim_far_parts) | at most 4 mV | 2.31 mV | sf | extracted amplifier |
+| Trim model against the transistor sweep, every code, project row (trim_prediction) | at most 0.5 mV | 0.19 mV | ss_cold_lowrc | extracted amplifier |
+| Nulling zero over output pole, codes 0, 16 and 31, project rows (zero_pole_low, zero_pole_high) | 0.7 to 1.3 | 0.84 to 1.27 | fs (low), ss_cold_lowrc (high) | extracted amplifier |
+| Highest VREF after PD release, project row (wake_peak) | at most 1.26 V | 1.70 V, missed | fs | pending |
+| Wake-up after PD pulses of 30, 100 and 300 ns, project row (wake_after_pulse) | at most 4 us | 1.88 us | ss_cold | extracted amplifier |
+| Wake-up on 10 samples, project row (wake_up_samples) | at most 4 us | 3.64 us | ss_cold, sample 7 | extracted amplifier |
+| Phase margin on 10 samples, project row (phase_margin_samples) | at least 55 deg | 57.9 deg | ss_cold, sample 3 | extracted amplifier |
 | Amplifier input offset, 30 samples, `signoff/erramp.toml` (input_offset) | at most 0.5 mV (1 sigma) | 0.48 mV | tt | extracted amplifier |
 
-In the same run the trim bench read an untrimmed spread at code 16 of 7.2 mV (1 sigma over ten samples) at each of tt, ss_cold and ff_hot, from -14.5 to +13.7 mV, and the worst tempco after trim was 65.9 ppm/C (ff_hot, sample 2), with 52.8 ppm/C at tt and 49.7 ppm/C at ss_cold. The amplifier's input offset is 0.48 mV on the 30 samples of its own configuration (`signoff run signoff/erramp.toml` on 7b83129), but 0.52 mV on 200 samples of the same bench at tt (`signoff sim signoff/erramp.toml offset --corner tt --samples 200` on 7b83129), so the 0.5 mV budget is met on its row and not by a margin. Its pair sets most of it, and a larger pair costs phase margin through the tap pole (`doc/failures.md`).
+In the same run the trim bench read an untrimmed spread at code 16 of 7.2 mV (1 sigma over ten samples) at each of tt, ss_cold and ff_hot, from -14.5 to +13.7 mV, and the worst tempco after trim was 65.9 ppm/C (ff_hot, sample 2), with 52.8 ppm/C at tt and 49.6 ppm/C at ss_cold. The amplifier's input offset is 0.48 mV on the 30 samples of its own configuration (`signoff run signoff/erramp.toml` on 7b83129), but 0.52 mV on 200 samples of the same bench at tt (`signoff sim signoff/erramp.toml offset --corner tt --samples 200` on 7b83129), so the 0.5 mV budget is met on its row and not by a margin. Its pair sets most of it, and a larger pair costs phase margin through the tap pole (`doc/failures.md`).
 
-The power-down current comes straight from the kit's device models, which do not model the n-well to substrate diode of the header, so it is a lower bound. VREF still overshoots on every PD release (1.57 to 1.64 V at the three corners in this run), and one of the ten cold samples wakes in 4.008 us; both are on the pending list with their best figures and the trials made. The loop bench also prints RZ times gm6 (8.1 at ss_cold to 9.5 at ff_hot) and the start-up comparator's margin VA - VR (29.6 mV at ss_cold to 65.7 mV at ff_hot), which are not rows. The zero-to-pole rows take C1 and C2 from AC node admittances of the extracted amplifier, with VREF and VDDI held at AC ground. Two planted faults act on the layout: MZ's gate on VDDI (`tests/cases/faults/nulling_gate_at_vddi.patch`), which zero_pole_high caught in this run (zero over pole -10.2), and Cc's bottom plate on OUT1 (`tests/cases/faults/cc_bottom_plate_on_out1.patch`), which LVS catches in `signoff/erramp.toml`. The noise row is a stretch row and gates nothing. The crossings of the specification's ranges run outside CI (`make crossings`), and their record is `doc/crossings.md`.
+The power-down current comes straight from the kit's device models, which do not model the n-well to substrate diode of the header, so it is a lower bound. VREF still overshoots on every PD release (1.56 to 1.70 V over the six corners in this run), which is on the pending list with its best figure and the five trials made. The loop bench also prints RZ times gm6 (7.9 at ss_cold_lowrc to 9.6 at fs) and the start-up comparator's margin VA - VR (29.6 mV at ss_cold to 65.7 mV at ff_hot), which are not rows. The zero-to-pole rows take C1 and C2 from AC node admittances of the extracted amplifier, with VREF and VDDI held at AC ground. Two planted faults act on the layout: MZ's gate on VDDI (`tests/cases/faults/nulling_gate_at_vddi.patch`), which zero_pole_high caught in this run, and Cc's bottom plate on OUT1 (`tests/cases/faults/cc_bottom_plate_on_out1.patch`), which LVS catches in `signoff/erramp.toml`. The noise row is a stretch row and gates nothing. The other crossings of the specification's ranges run outside CI (`make crossings`), and their record is `doc/crossings.md`.
 
 ## Using it
 
