@@ -256,7 +256,8 @@ resistors run one at a time against temperature and in noise analysis. Coverage 
        W = 12 um, which keeps M1 out of triode at ss_cold. The loop bench
        now holds VDDI as well as VREF when it reads C1, since the supply
        path through the header read as negative capacitance there.
-     - ``loop`` at ss_cold_lowrc in ``doc/crossings.md``
+     - phase_margin at the project corner ss_cold_lowrc (57.3 deg in the
+       signoff run on 4f6675e)
    * - 25
      - The zero over the output pole is 0.70 at sf and 1.45 at fs, because
        the replica copied M6 with a PMOS and MZ with an NMOS, so the ratio
@@ -266,7 +267,9 @@ resistors run one at a time against temperature and in noise analysis. Coverage 
        current, so RZ is set by the thermal voltage over a fixed fraction
        of M6's current. RZ gm6 still spreads by about 30 % (1 sigma) over
        mismatch samples, from the replica's small copies of M6.
-     - ``loop`` at sf and fs in ``doc/crossings.md``
+     - zero_pole_low and zero_pole_high at the project corners sf and fs
+       (0.84 to 1.02 in the signoff run on 4f6675e); every crossing in
+       ``doc/crossings.md``
    * - 26
      - ngspice keeps no temperature law and no thermal noise for the
        res_xhigh_po body, so the tempco and noise rows judged a resistor law
