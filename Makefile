@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout layout-png main test pytest signoff pending ladder crossings clean
+.PHONY: all netlists layout layout-png schematic-png main test pytest signoff pending ladder crossings clean
 
 all: main
 
@@ -33,6 +33,11 @@ build/gds/erramp.gds: layout/erramp.tcl
 # Picture of the layout for the documents, outside CI; needs a Python with the klayout module
 layout-png: build/gds/erramp.gds
 	$(KLAYOUT_PYTHON) layout/erramp_png.py $< doc/erramp_layout.png
+
+# Redraw the amplifier's schematic picture; needs ImageMagick's convert
+schematic-png:
+	@mkdir -p $(HOME)/.xschem
+	$(PYTHON) xschem/schematic_png.py erramp
 
 # Regenerate the ladder schematic from its script
 ladder:

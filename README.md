@@ -76,6 +76,7 @@ make        # netlist the leaf cells and run the main bench at tt: prints VREF a
 make test   # what CI runs: netlists, the pytest tests, signoff on every configuration, the pending list
 make layout-png   # redraw doc/erramp_layout.png; needs a Python with the klayout module in $PYTHON_EXE
 make crossings    # the shortest benches at the crossings of the ranges, outside CI; writes doc/crossings.md
+make schematic-png   # redraw doc/erramp_sch.png from the schematic; needs ImageMagick's convert
 ```
 
 `.ci/run` installs what the tests import and then calls `make test`.
