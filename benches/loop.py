@@ -14,6 +14,8 @@ from pathlib import Path
 
 from measure import MeasureError, nulling
 from measure.loop import read_run, worst_margin
+from trim import TrimError
+from trim.netlist import subckt_instances
 
 from . import deck
 
@@ -36,31 +38,12 @@ PROBED = (
 
 def amplifier_devices(text):
     """(name, nodes, model) of every instance in the amplifier's subcircuit, all in lower case."""
-    lines, inside = [], False
-    for raw in text.splitlines():
-        line = raw.strip().lower()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        if words[0] == ".subckt":
-            inside = len(words) > 1 and words[1] == AMPLIFIER
-        elif words[0] == ".ends":
-            inside = False
-        elif inside and line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif inside:
-            lines.append(line)
-    devices = []
-    for line in lines:
-        words = line.split()
-        head = []
-        for word in words:
-            if "=" in word:
-                break
-            head.append(word)
-        if words[0].startswith("x") and len(head) >= 3:
-            devices.append((head[0], head[1:-1], head[-1]))
-    return devices
+    try:
+        instances = subckt_instances(text, AMPLIFIER)
+    except TrimError as error:
+        raise deck.BenchError(f"the {AMPLIFIER} netlist: {error}") from None
+    return [(name.lower(), [node.lower() for node in nodes], model.lower())
+            for name, nodes, model, _ in instances or []]
 
 
 def ends(nodes):

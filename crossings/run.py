@@ -56,8 +56,7 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/crossings.md")
     arguments = parser.parse_args(argv)
 
-    configured = subprocess.run(["grep", "-c", "", CONFIG], cwd=ROOT, capture_output=True, text=True)
-    if configured.returncode != 0:
+    if not (ROOT / CONFIG).is_file():
         print(f"crossings: {CONFIG} is missing", file=sys.stderr)
         return 1
     benches = [bench for bench in BENCHES

@@ -6,19 +6,12 @@ import sys
 import numpy as np
 
 from . import MeasureError, cli, wrdata
-from .settling import falling_edge
+from .settling import falling_edge, wake_waveform
 
 
 def peak_after_release(time, vref, pd):
     """Highest VREF from the PD fall to the end of the record."""
-    time, vref, pd = (np.asarray(item, dtype=float) for item in (time, vref, pd))
-    if not (time.shape == vref.shape == pd.shape) or time.size < 3:
-        raise MeasureError("time, VREF and PD need the same length, at least 3 points")
-    if not all(np.all(np.isfinite(item)) for item in (time, vref, pd)):
-        raise MeasureError("waveform contains NaN or infinite values")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not rise steadily")
-
+    time, vref, pd = wake_waveform(time, vref, pd)
     start = falling_edge(time, pd)
     after = time >= start
     if np.count_nonzero(after) < 2:

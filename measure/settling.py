@@ -24,8 +24,8 @@ def falling_edge(time, signal):
     raise MeasureError("PD has no falling edge")
 
 
-def wake_time(time, vref, pd):
-    """Seconds from the PD fall to the last exit of VREF from a 0.1 % band."""
+def wake_waveform(time, vref, pd):
+    """Time, VREF and PD as float arrays, checked for one time base of at least 3 finite, rising points."""
     time, vref, pd = (np.asarray(item, dtype=float) for item in (time, vref, pd))
     if not (time.shape == vref.shape == pd.shape) or time.size < 3:
         raise MeasureError("time, VREF and PD need the same length, at least 3 points")
@@ -33,7 +33,12 @@ def wake_time(time, vref, pd):
         raise MeasureError("waveform contains NaN or infinite values")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time does not rise steadily")
+    return time, vref, pd
 
+
+def wake_time(time, vref, pd):
+    """Seconds from the PD fall to the last exit of VREF from a 0.1 % band."""
+    time, vref, pd = wake_waveform(time, vref, pd)
     start = falling_edge(time, pd)
 
     # check the end value first to keep a dead or stuck core from giving a figure

@@ -106,17 +106,14 @@ def _number(text, what):
     return float(value)
 
 
-def read_resistors(path, subckt):
-    """Return (name, net_a, net_b, ohms) for each res_xhigh_po and res_high_po in subckt."""
-    path = pathlib.Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise TrimError(f"cannot read netlist {path}: {error.strerror}") from None
+def subckt_instances(text, subckt):
+    """(name, nodes, model, parameters) of every X instance in subckt, or None if there is no such subckt.
 
+    Names, nodes and the model keep the netlist's case, and parameter keys are lower case.
+    """
     found = False
     inside = False
-    resistors = []
+    instances = []
     for line in _logical_lines(text):
         tokens = line.split()
         keyword = tokens[0].lower()
@@ -137,36 +134,48 @@ def read_resistors(path, subckt):
             if "=" in token:
                 key, value = token.split("=", 1)
                 parameters[key.lower()] = value
-        if not positional:
-            continue
-        match = MODEL_PATTERN.match(positional[-1])
+        if positional:
+            instances.append((tokens[0], positional[:-1], positional[-1], parameters))
+    return instances if found else None
+
+
+def read_resistors(path, subckt):
+    """Return (name, net_a, net_b, ohms) for each res_xhigh_po and res_high_po in subckt."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise TrimError(f"cannot read netlist {path}: {error.strerror}") from None
+
+    instances = subckt_instances(text, subckt)
+    if instances is None:
+        raise TrimError(f"{path}: no subckt {subckt}")
+    resistors = []
+    for name, nodes, model, parameters in instances:
+        match = MODEL_PATTERN.match(model)
         if not match:
             continue
-        nodes = positional[:-1]
         if len(nodes) != 3:
-            raise TrimError(f"{path}: {tokens[0]} needs three nodes, has {len(nodes)}")
+            raise TrimError(f"{path}: {name} needs three nodes, has {len(nodes)}")
 
         # take the width from the model name, else from W=
         if match.group(2):
             width = float(f"{match.group(2)}.{match.group(3)}")
         elif "w" in parameters:
-            width = _number(parameters["w"], f"{tokens[0]} W")
+            width = _number(parameters["w"], f"{name} W")
         else:
-            raise TrimError(f"{path}: {tokens[0]} has no width")
+            raise TrimError(f"{path}: {name} has no width")
         if "l" not in parameters:
-            raise TrimError(f"{path}: {tokens[0]} has no L")
-        length = _number(parameters["l"], f"{tokens[0]} L")
+            raise TrimError(f"{path}: {name} has no L")
+        length = _number(parameters["l"], f"{name} L")
 
         # Divide by m, the ngspice instance multiplier. The kit uses mult only for mismatch.
-        count = _number(parameters.get("m", "1"), f"{tokens[0]} m")
+        count = _number(parameters.get("m", "1"), f"{name} m")
         if count < 1 or count != int(count):
-            raise TrimError(f"{path}: {tokens[0]} has m={count}")
+            raise TrimError(f"{path}: {name} has m={count}")
 
         ohms = RESISTANCE[match.group(1).lower()](width, length) / count
-        resistors.append((tokens[0], nodes[0].upper(), nodes[1].upper(), ohms))
-
-    if not found:
-        raise TrimError(f"{path}: no subckt {subckt}")
+        resistors.append((name, nodes[0].upper(), nodes[1].upper(), ohms))
     return resistors
 
 
