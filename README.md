@@ -34,7 +34,7 @@ The error amplifier's output is the reference. It drives two resistor branches i
 
 ## Results
 
-All figures below are from one `signoff run signoff/matrim.toml` on commit 4f6675e (run on 2026-12-25), planted fault included. The error amplifier is simulated from Magic's extraction of its layout (capacitance only) in every bench, and the other five blocks from their schematics. The rows hold at the three corners of the specification (tt, ss_cold, ff_hot) and at three project corners taken from the crossings: ss_cold_lowrc (ss, -40 C, 1.62 V, low resistors and capacitors), sf and fs (27 C, 1.8 V). That run took 5 min 5 s of wall time on 8 cores and 38 min 24 s of CPU time (user and system, from `/usr/bin/time -v`).
+All figures below are from one `signoff run signoff/matrim.toml` on commit e56dc14 (run on 2026-12-25), planted fault included. The error amplifier is simulated from Magic's extraction of its layout (capacitance only) in every bench, and the other five blocks from their schematics. The rows hold at the three corners of the specification (tt, ss_cold, ff_hot) and at three project corners taken from the crossings: ss_cold_lowrc (ss, -40 C, 1.62 V, low resistors and capacitors), sf and fs (27 C, 1.8 V). That run took 5 min 15 s of wall time on 8 cores and 39 min 11 s of CPU time (user and system, from `/usr/bin/time -v`).
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
@@ -59,13 +59,15 @@ All figures below are from one `signoff run signoff/matrim.toml` on commit 4f667
 | Nulling zero over output pole, codes 0, 16 and 31, project rows (zero_pole_low, zero_pole_high) | 0.7 to 1.3 | 0.84 to 1.27 | fs (low), ss_cold_lowrc (high) | extracted amplifier |
 | Highest VREF after PD release, project row (wake_peak) | at most 1.26 V | 1.70 V, missed | fs | pending |
 | Wake-up after PD pulses of 30, 100 and 300 ns, project row (wake_after_pulse) | at most 4 us | 1.88 us | ss_cold | extracted amplifier |
+| VREF after a supply dip to 0 V from the running state, project row (restart_after_off) | 1.15 to 1.25 V | 1.1963 to 1.2035 V | ff_hot, ss_cold_lowrc | extracted amplifier |
+| VREF after a supply dip to 0.9 V from the running state, project row (restart_after_brownout) | 1.15 to 1.25 V | 1.1963 to 1.2035 V | ff_hot, ss_cold_lowrc | extracted amplifier |
 | Wake-up on 10 samples, project row (wake_up_samples) | at most 4 us | 3.64 us | ss_cold, sample 7 | extracted amplifier |
 | Phase margin on 10 samples, project row (phase_margin_samples) | at least 55 deg | 57.9 deg | ss_cold, sample 3 | extracted amplifier |
 | Amplifier input offset, 30 samples, `signoff/erramp.toml` (input_offset) | at most 0.5 mV (1 sigma) | 0.48 mV | tt | extracted amplifier |
 
 In the same run the trim bench read an untrimmed spread at code 16 of 7.2 mV (1 sigma over ten samples) at each of tt, ss_cold and ff_hot, from -14.5 to +13.7 mV, and the worst tempco after trim was 65.9 ppm/C (ff_hot, sample 2), with 52.8 ppm/C at tt and 49.6 ppm/C at ss_cold. The amplifier's input offset is 0.48 mV on the 30 samples of its own configuration (`signoff run signoff/erramp.toml` on 7b83129), but 0.52 mV on 200 samples of the same bench at tt (`signoff sim signoff/erramp.toml offset --corner tt --samples 200` on 7b83129), so the 0.5 mV budget is met on its row and not by a margin. Its pair sets most of it, and a larger pair costs phase margin through the tap pole (`doc/failures.md`).
 
-The power-down current comes straight from the kit's device models, which do not model the n-well to substrate diode of the header, so it is a lower bound. VREF still overshoots on every PD release (1.56 to 1.70 V over the six corners in this run), which is on the pending list with its best figure and the five trials made. The loop bench also prints RZ times gm6 (7.9 at ss_cold_lowrc to 9.6 at fs) and the start-up comparator's margin VA - VR (29.6 mV at ss_cold to 65.7 mV at ff_hot), which are not rows. The zero-to-pole rows take C1 and C2 from AC node admittances of the extracted amplifier, with VREF and VDDI held at AC ground. Two planted faults act on the layout: MZ's gate on VDDI (`tests/cases/faults/nulling_gate_at_vddi.patch`), which zero_pole_high caught in this run, and Cc's bottom plate on OUT1 (`tests/cases/faults/cc_bottom_plate_on_out1.patch`), which LVS catches in `signoff/erramp.toml`. The noise row is a stretch row and gates nothing. The other crossings of the specification's ranges run outside CI (`make crossings`), and their record is `doc/crossings.md`.
+The power-down current comes straight from the kit's device models, which do not model the n-well to substrate diode of the header, so it is a lower bound. VREF still overshoots on every PD release (1.56 to 1.70 V over the six corners in this run), which is on the pending list with its best figure and the five trials made. The loop bench also prints RZ times gm6 (7.9 at ss_cold_lowrc to 9.6 at fs) and the start-up comparator's margin VA - VR (29.6 mV at ss_cold to 65.7 mV at ff_hot), which are not rows. The zero-to-pole rows take C1 and C2 from AC node admittances of the extracted amplifier, with VREF and VDDI held at AC ground. Two planted faults act on the layout: MZ's gate on VDDI (`tests/cases/faults/nulling_gate_at_vddi.patch`), which zero_pole_high caught in this run, and Cc's bottom plate on OUT1 (`tests/cases/faults/cc_bottom_plate_on_out1.patch`), which LVS catches in `signoff/erramp.toml`. Every mode change runs from rest and from the running state: the wake bench releases PD from rest and the pulse bench from the settled running state, the ramp bench powers up from 0 V and the dip bench drops VDD from the running state to 0 V and to 0.9 V (where VREF falls to between 0.14 and 0.55 V) before ramping it back, and the trim sweep steps the code while the core runs. The noise row is a stretch row and gates nothing. The other crossings of the specification's ranges run outside CI (`make crossings`), and their record is `doc/crossings.md`.
 
 ## Using it
 

@@ -50,5 +50,17 @@ With mismatch samples at ss, -40 C, 1.62 V and low resistors and capacitors, the
 ## Negative node capacitance in the loop bench
 The loop bench read C1 from OUT1's admittance with VREF held at AC ground. M6's whole gm current then flowed through the header, and VDDI fed it back to OUT1 through M4 as a lagging negative conductance, so some samples at ss_cold read C1 below zero and the bench stopped. The admittance runs now hold VDDI at AC ground too.
 
+## Zero below the band at ff, 105 C with high passives
+The first crossings run (doc/crossings.md, then on 20dc9a9) put the zero at 0.63 to 0.66 of the output pole at ff, 105 C, 1.98 V with high resistors and capacitors, while ss, -40 C with low ones read 1.10 to 1.13. The high-capacitance MIM and the hotter, larger RZ gm6 both move the ratio down. MZ went from W = 22 um to 24.3 um, which centres the spread, and every crossing now reads 0.71 to 1.27.
+
+## Running core refused as not started when hot
+After RP was retuned, code 0 at ff_hot settled at 1.092 to 1.100 V, and the benches' started check (VREF above 1.1 V) stopped the loop bench on a running core. The check now takes VREF above 1.0 V, which still refuses the false states seen (VREF parked near 0.75 V or at the supply), and a test holds both cases.
+
+## One cold sample woke in 4.01 us
+With the extracted amplifier, sample 7 at ss_cold woke in 4.008 us (signoff run on f82a20a). Its start-up comparator asserted START about 0.3 us late and released it about 0.3 us late, because a 0.3 uA tail slews the comparator's 16 um2 mirror at about 0.5 V/us. The tail is now 1.2 uA, and the slowest of the ten samples wakes in 3.64 us. A 2.4 uA tail gained only 0.04 us more.
+
+## Offset judged on 30 samples
+The offset row's 30 samples read 0.49 mV on the schematic, then 0.60 mV after two unused devices were dropped from the bench deck, because the mismatch draws follow the order of devices in the deck. On 200 samples the same amplifier reads 0.49 mV (schematic) and 0.52 mV (extracted). Sizes are now judged on 200 samples; the row keeps its 30.
+
 ## Open: VREF overshoots at wake-up
 The wake bench meets its row (1.01 to 1.39 us in the signoff run on 4649989), but in that run's wake transients VREF rises to 1.77 V at tt, 1.59 V at ss_cold and 1.92 V at ff_hot before it settles. A transient at tt with the inner nodes saved shows two fast rises. In power-down VDDI is at 0 V and so is OUT1, the gate of M6. When the header restores VDDI, OUT1 is coupled up to only about 0.5 V, so M6 charges VREF to 0.6 V within 50 ns and pulls VDDI down to 1.59 V. Later, once the PNPs conduct and VA exceeds the tap, the input pair and START pull OUT1 down to 0.38 V, and VREF goes from 0.85 to 1.55 V in about 20 ns, far faster than the 7 V/us that the Miller path through MZ and Cc should allow. In that rise M6 draws about 400 uA, VDDI sags by 0.19 V across the header, VGZ falls with VDDI, and MZ saturates at a few microamps, so Cc cannot hold OUT1. Two trials left the peak unchanged: anti-parallel diodes across MZ, and a PMOS that held OUT1 at VDDI until the bias lines ran (the bias lines come up within 10 ns, so it let go at once). Two more trials limited M6's current (wake and psrr benches at tt, ss_cold and ff_hot on scratch copies of the amplifier, not kept). A series PMOS on M6 biased from the bias lines, with a replica limiter, held the peak to 1.24 V at tt and 1.46 V at ff_hot, but cost PSRR (26.7 dB at ss_cold) and slowed wake at ss_cold to 3.92 us. A limiter switched by START, with its gate pulled from PBIAS, gave peaks of 1.28, 1.21 and 1.65 V at tt, ss_cold and ff_hot, but wake took 4.0 to 4.6 us, because OUT1 winds down while M6 is limited and must recover afterwards. MZ in weak inversion passes at most about a tenth of M6's current, which is less than the Cc/CL share that slewing needs, so the Miller hold breaks in any fast rise. A fifth trial added a capacitor from VREF to the tap, so that the tap follows VREF during the ramp and the pair lets go before VREF passes 1.2 V (wake, loop and psrr benches at tt, ss_cold and ff_hot on the schematic, with the capacitor in the assembly, scratch copies on 391ce13 not kept). With 0.7 pF, Cc at 1.5 pF and MZ at W = 31 um, the peaks were 1.20, 1.27 and 1.21 V, wake 2.2 to 2.6 us and the phase margin 78 to 81 deg, but the zero sat at 1.7 to 1.9 times the output pole. With MZ narrowed to W = 17.7 um to put the zero back on the pole, the peaks rose to 1.35 to 1.42 V and wake at ss_cold took 4.2 us, because a weaker MZ passes less of the slewing current. With Cc kept at 1.9 pF, 0.7 pF gave peaks of 1.25 to 1.37 V and 4.9 us at ss_cold. The capacitor works on the peak; the next step is an MZ that is strong in large signal and still tracks gm6 in small signal. The peak stays open in `signoff/pending` with its best figure.
