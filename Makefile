@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout layout-png schematic-png main test pytest signoff pending ladder crossings clean
+.PHONY: all netlists layout layout-png schematic-png main test pytest signoff pending ladder crossings records plots clean
 
 all: main
 
@@ -58,6 +58,15 @@ signoff: netlists layout
 # Crossings of the specification's ranges, outside CI; writes doc/crossings.md
 crossings: netlists layout
 	$(PYTHON) crossings/run.py
+
+# Model yield and tempco over mismatch, transistor samples beside them, and the noise spectrum,
+# outside CI; writes doc/records.md
+records: netlists layout
+	$(PYTHON) records/run.py
+
+# Datasheet curves from the last signoff run on signoff/matrim.toml and from make records
+plots:
+	$(PYTHON) doc/plots.py
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

@@ -5,12 +5,13 @@ import sys
 
 from . import deck
 
-# dec 10 from 1 kHz puts 10 kHz at point 10
+# dec 10 from 10 Hz puts 10 kHz at point 30
 ANALYSIS = """
-ac dec 10 1k 100k
-let f_point = real(frequency[10])
-let gain_point = mag(v(vref))[10]
+ac dec 10 10 10meg
+let f_point = real(frequency[30])
+let gain_point = mag(v(vref))[30]
 print f_point gain_point
+wrdata psrr.dat mag(v(vref))
 """
 
 

@@ -42,17 +42,23 @@ MODEL_PATTERN = re.compile(r"^sky130_fd_pr__res_(x?high)_po(?:_(\d+)p(\d+))?$", 
 NUMBER_PATTERN = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 
 
+def xhigh_po_parts(width_um, length_um):
+    """Nominal (head, body) resistances of one res_xhigh_po at tt; the unit has two heads."""
+    if width_um <= 0 or length_um <= LENGTH_LOSS_UM:
+        raise TrimError(f"res_xhigh_po of W={width_um} L={length_um} has no resistance model")
+    body_width = width_um - WIDTH_LOSS_UM - CROWDING_UM * max(CROWDING_WIDTH_UM - width_um, 0.0)
+    head = HEAD_OHM_UM / (body_width + HEAD_WIDTH_UM)
+    body = SHEET_OHMS * (length_um - LENGTH_LOSS_UM) / body_width
+    return head, body
+
+
 def xhigh_po_ohms(width_um, length_um):
     """Nominal resistance of one res_xhigh_po at tt.
 
     The voltage coefficient is left out. At 1 V across a 0p35 of L=3.5,
     ngspice reads 0.15 % below this value.
     """
-    if width_um <= 0 or length_um <= LENGTH_LOSS_UM:
-        raise TrimError(f"res_xhigh_po of W={width_um} L={length_um} has no resistance model")
-    body_width = width_um - WIDTH_LOSS_UM - CROWDING_UM * max(CROWDING_WIDTH_UM - width_um, 0.0)
-    head = HEAD_OHM_UM / (body_width + HEAD_WIDTH_UM)
-    body = SHEET_OHMS * (length_um - LENGTH_LOSS_UM) / body_width
+    head, body = xhigh_po_parts(width_um, length_um)
     return 2.0 * head + body
 
 
@@ -139,8 +145,11 @@ def subckt_instances(text, subckt):
     return instances if found else None
 
 
-def read_resistors(path, subckt):
-    """Return (name, net_a, net_b, ohms) for each res_xhigh_po and res_high_po in subckt."""
+def resistor_geometry(path, subckt):
+    """Return (name, net_a, net_b, kind, width, length, count) for each res_xhigh_po and res_high_po in subckt.
+
+    kind is "xhigh" or "high", and count is the ngspice instance multiplier m.
+    """
     path = pathlib.Path(path)
     try:
         text = path.read_text()
@@ -169,14 +178,18 @@ def read_resistors(path, subckt):
             raise TrimError(f"{path}: {name} has no L")
         length = _number(parameters["l"], f"{name} L")
 
-        # Divide by m, the ngspice instance multiplier. The kit uses mult only for mismatch.
+        # The kit uses mult only for mismatch, so m alone divides the resistance
         count = _number(parameters.get("m", "1"), f"{name} m")
         if count < 1 or count != int(count):
             raise TrimError(f"{path}: {name} has m={count}")
-
-        ohms = RESISTANCE[match.group(1).lower()](width, length) / count
-        resistors.append((name, nodes[0].upper(), nodes[1].upper(), ohms))
+        resistors.append((name, nodes[0].upper(), nodes[1].upper(), match.group(1).lower(), width, length, int(count)))
     return resistors
+
+
+def read_resistors(path, subckt):
+    """Return (name, net_a, net_b, ohms) for each res_xhigh_po and res_high_po in subckt, at tt."""
+    return [(name, a, b, RESISTANCE[kind](width, length) / count)
+            for name, a, b, kind, width, length, count in resistor_geometry(path, subckt)]
 
 
 class Network:

@@ -1,0 +1,5 @@
+"""Matrim behavioural model."""
+
+
+class ModelError(Exception):
+    """Raised when a model parameter is missing, garbled or out of its law."""
