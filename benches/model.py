@@ -13,7 +13,7 @@ from model.noise import body_noise, output_density
 from model.pnp import PnpModel
 from model.reference import Part, network_at
 from trim import TrimError
-from trim.netlist import load_network, resistor_geometry, subckt_instances, tap_net, xhigh_po_parts
+from trim.netlist import load_network, pnp_units, resistor_geometry, subckt_instances, tap_net, xhigh_po_parts
 from trim.procedure import MID_CODE, TARGET_V
 
 from . import deck
@@ -36,6 +36,13 @@ def geometry():
     try:
         return (resistor_geometry(deck.ROOT / "build" / "core.spice", "core")
                 + resistor_geometry(deck.ROOT / "build" / "ladder.spice", "ladder"))
+    except TrimError as error:
+        raise deck.BenchError(str(error)) from None
+
+
+def core_units():
+    try:
+        return pnp_units(deck.ROOT / "build" / "core.spice", "core")
     except TrimError as error:
         raise deck.BenchError(str(error)) from None
 
@@ -198,8 +205,10 @@ def build():
         raise deck.BenchError(str(error)) from None
     shares = {name: body_share(width, length) for name, _, _, kind, width, length, _ in resistors if kind == "xhigh"}
     at = lambda celsius: {name: values[celsius] for name, values in ohms.items()}
-    networks = {celsius: network_at(resistors, at(celsius)) for celsius in celsius_list}
-    silicon_networks = {celsius: network_at(resistors, at(celsius), body_law, shares, celsius) for celsius in celsius_list}
+    units = core_units()
+    networks = {celsius: network_at(resistors, units, at(celsius)) for celsius in celsius_list}
+    silicon_networks = {celsius: network_at(resistors, units, at(celsius), body_law, shares, celsius)
+                        for celsius in celsius_list}
 
     # amplifier inputs and load where a part of zero offset sits at 1.2 V
     ideal = Part(pnp, networks, {celsius: 0.0 for celsius in celsius_list})
@@ -245,6 +254,7 @@ def record(model, figures):
                     for celsius, law in model["pnp"].laws.items()},
             "body_law": {"tc1": model["body_law"].tc1, "tc2": model["body_law"].tc2, "tnom": model["body_law"].tnom},
             "sheet_ohms": model["sheet"], "gain": model["gain"], "shares": model["shares"],
+            "units": list(part.networks[part.temperatures()[0]].units),
             "corner_temp": model["corner_temp"], "amplifier_noise": model["amplifier_noise"],
             "offsets": {str(celsius): value for celsius, value in model["offsets"].items()},
             "ohms": {name: {str(celsius): value for celsius, value in values.items()}

@@ -13,7 +13,6 @@ from .kit import BodyLaw
 from .reference import Part, network_at
 
 TRIM_TEMP = 27.0
-Q2_UNITS = 8
 
 
 class Laws:
@@ -43,12 +42,12 @@ def read_record(path):
         raise ModelError(f"cannot read model record {path}: {error}") from None
 
 
-def draw(record, geometry, groups, spread, amplifier_sigma, count, seed):
+def draw(record, geometry, units, groups, spread, amplifier_sigma, count, seed):
     """Yield (ngspice part, silicon part) for count mismatch draws.
 
     groups maps a resistor name to its key in spread["resistors"]. The
     amplifier offset is one draw per part, held over temperature. The PNP
-    draw is Q1's VBE against the mean of the eight Q2 units.
+    draw is the mean VBE of Q1's units against the mean of the Q2 units.
     """
     generator = np.random.default_rng(seed)
     pnp_sigma = spread["pnp_v"]
@@ -57,16 +56,16 @@ def draw(record, geometry, groups, spread, amplifier_sigma, count, seed):
     for _ in range(count):
         scale = {name: 1.0 + spread["resistors"][groups[name]] * generator.standard_normal() for name in groups}
         amplifier = amplifier_sigma * generator.standard_normal()
-        shift = unit_sigma * np.sqrt(1.0 + 1.0 / Q2_UNITS) * generator.standard_normal()
+        shift = unit_sigma * np.sqrt(1.0 / units[0] + 1.0 / units[1]) * generator.standard_normal()
         parts = []
         for silicon in (False, True):
             networks = {}
             for celsius in temps:
                 ohms = {name: record["ohms"][name][celsius] * scale[name] for name in groups}
                 if silicon:
-                    networks[celsius] = network_at(geometry, ohms, record["body_law"], record["shares"], celsius)
+                    networks[celsius] = network_at(geometry, units, ohms, record["body_law"], record["shares"], celsius)
                 else:
-                    networks[celsius] = network_at(geometry, ohms)
+                    networks[celsius] = network_at(geometry, units, ohms)
             offsets = {celsius: record["offsets"][celsius] + amplifier for celsius in temps}
             parts.append(Part(record["pnp"], networks, offsets, record["gain"], pnp_shift=shift))
         yield tuple(parts)

@@ -3,7 +3,7 @@
 import numpy as np
 
 from trim import TrimError
-from trim.core import Q2_UNITS, branch, feedback, vref_for
+from trim.core import branch, feedback, vref_for
 from trim.netlist import Network, TAP_COUNT
 from trim.procedure import TARGET_V, choose
 
@@ -12,7 +12,7 @@ from . import ModelError
 CODES = np.arange(TAP_COUNT)
 
 
-def network_at(geometry, ohms, body_law=None, body_share=None, celsius=None):
+def network_at(geometry, units, ohms, body_law=None, body_share=None, celsius=None):
     """The branch network from simulated resistances, optionally with the silicon body law of res_xhigh_po.
 
     ngspice holds the res_xhigh_po body at its nominal value at every
@@ -26,7 +26,7 @@ def network_at(geometry, ohms, body_law=None, body_share=None, celsius=None):
             value = value - body + body * body_law.factor(celsius)
         resistors.append((name, a, b, value))
     try:
-        return Network(resistors)
+        return Network(resistors, units)
     except TrimError as error:
         raise ModelError(f"resistor network: {error}") from None
 
@@ -73,9 +73,10 @@ class Part:
         """VA, E2 and the small-signal conductance of Q1 and of the Q2 array at one VREF."""
         network = self.networks[celsius]
         law = self.pnp.law(celsius)
-        va, iq1, _ = branch(vref, network.ra, network.rp1, 1, law)
-        ve2, iq2, _ = branch(vref, network.rb, network.rp2, Q2_UNITS, law)
-        return va, ve2, 1.0 / law.resistance_at(iq1), Q2_UNITS / law.resistance_at(iq2 / Q2_UNITS)
+        q1_units, q2_units = network.units
+        va, iq1, _ = branch(vref, network.ra, network.rp1, q1_units, law)
+        ve2, iq2, _ = branch(vref, network.rb, network.rp2, q2_units, law)
+        return (va, ve2, q1_units / law.resistance_at(iq1 / q1_units), q2_units / law.resistance_at(iq2 / q2_units))
 
     def feedback(self, celsius, code):
         """Net feedback factor d(tap - VA)/dVREF at one code."""

@@ -79,9 +79,10 @@ def population(corner, folder, offset_sigma_mv):
     geometry = (resistor_geometry(ROOT / "build" / "core.spice", "core")
                 + resistor_geometry(ROOT / "build" / "ladder.spice", "ladder"))
     trim_network = load_network(ROOT / "build")
+    units = trim_network.units
     results = {"spice": [], "silicon": []}
     failures = 0
-    for spice, silicon in draw(record, geometry, resistor_groups(), spread, offset_sigma_mv * 1e-3, PARTS, SEED):
+    for spice, silicon in draw(record, geometry, units, resistor_groups(), spread, offset_sigma_mv * 1e-3, PARTS, SEED):
         try:
             results["spice"].append(judge(spice, trim_network, TEMPERATURES))
             results["silicon"].append(judge(silicon, trim_network, TEMPERATURES))

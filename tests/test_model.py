@@ -16,7 +16,7 @@ from model.pnp import PnpModel
 from model.reference import Part, network_at
 from trim.core import TRIM_PNP, PnpLaw, feedback
 from trim.netlist import load_network, resistor_geometry
-from trim.procedure import MID_CODE, TARGET_V, choose, predict
+from trim.procedure import AMPLIFIER_GAIN, MID_CODE, TARGET_V, choose, predict
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -142,7 +142,7 @@ def test_output_density_adds_in_power_over_the_feedback():
 
 def typical_part(offset=0.0):
     network = load_network(NETLISTS)
-    return Part(OneLaw(), {27.0: network}, {27.0: offset}), network
+    return Part(OneLaw(), {27.0: network}, {27.0: offset}, AMPLIFIER_GAIN), network
 
 
 def test_part_at_zero_offset_is_the_trim_prediction():
@@ -187,7 +187,7 @@ def test_silicon_network_scales_only_the_bodies():
     ohms = {name: value for name, _, _, value in network.resistors}
     law = BodyLaw(-2.47e-3, 0.0, 25.0)
     shares = {name: 0.5 for name, _, _, kind, *_ in geometry if kind == "xhigh"}
-    silicon = network_at(geometry, ohms, law, shares, 105.0)
+    silicon = network_at(geometry, network.units, ohms, law, shares, 105.0)
     for (name, _, _, value), (_, _, _, hot) in zip(network.resistors, silicon.resistors):
         expected = value * (0.5 + 0.5 * (1 - 2.47e-3 * 80)) if name in shares else value
         assert hot == pytest.approx(expected)

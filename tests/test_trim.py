@@ -11,14 +11,25 @@ import pytest
 
 from trim import TrimError
 from trim.core import operating_point
-from trim.netlist import high_po_ohms, load_network, xhigh_po_ohms
-from trim.procedure import TARGET_V, UntrimmableError, choose, error_bound, fit_offset, nominal_table, predict
+from trim.netlist import Network, high_po_ohms, load_network, pnp_units, xhigh_po_ohms
+from trim.procedure import AMPLIFIER_GAIN, TARGET_V, UntrimmableError, choose, error_bound, fit_offset, nominal_table, predict
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "trim_netlists"
 
 # device law and values as drawn in tests/cases/trim_netlists
-VBE_AT_UNIT, UNIT_AMPS, SLOPE = 0.72187, 5e-6, 0.02632
+VBE_AT_UNIT, UNIT_AMPS, SLOPE, CURVATURE, RESISTANCE = 0.721492, 5e-6, 0.0260685, -1.3933e-5, 73.91
+
+
+def unit_vbe(current):
+    u = math.log(current / UNIT_AMPS)
+    return VBE_AT_UNIT + SLOPE * u + CURVATURE * u * u + RESISTANCE * current
+
+
+def unit_current(voltage):
+    """Current of one unit at a VBE, by bisection on its log."""
+    return math.exp(bisect(lambda log_current: unit_vbe(math.exp(log_current)) - voltage, math.log(1e-12),
+                           math.log(1e-3)))
 
 
 @pytest.fixture(scope="module")
@@ -58,9 +69,9 @@ def reference_offset(values, vref, code):
     """Offset that holds VREF at vref on the given code, solved apart from trim.core."""
     def branch(series, shunt, units):
         def excess(voltage):
-            transistor = units * UNIT_AMPS * math.exp((voltage - VBE_AT_UNIT) / SLOPE)
+            transistor = units * unit_current(voltage)
             return voltage + series * (transistor + voltage / shunt) - vref
-        return bisect(excess, 0.0, vref)
+        return bisect(excess, 0.3, vref)
 
     va = branch(values["ra"], values["rp1"], 1)
     ve2 = branch(values["rb"], values["rp2"], 8)
@@ -123,11 +134,13 @@ def test_operating_point_obeys_core_equations(network):
     va, ve2, _, _ = operating_point(network, vref)
 
     # recompute every current from the device law and Ohm's law
-    iq1 = UNIT_AMPS * np.exp((va - VBE_AT_UNIT) / SLOPE)
-    iq2 = 8 * UNIT_AMPS * np.exp((ve2 - VBE_AT_UNIT) / SLOPE)
+    iq1 = np.array([unit_current(voltage) for voltage in va])
+    iq2 = 8 * np.array([unit_current(voltage) for voltage in ve2])
     np.testing.assert_allclose(va + network.ra * (iq1 + va / network.rp1), vref, atol=1e-12)
     np.testing.assert_allclose(ve2 + network.rb * (iq2 + ve2 / network.rp2), vref, atol=1e-12)
-    np.testing.assert_allclose(ve2 + network.alpha * (vref - ve2), va + offset, atol=1e-12)
+    # the amplifier holds the offset less what its finite gain leaves at this VREF
+    held = offset - (vref - TARGET_V) / AMPLIFIER_GAIN
+    np.testing.assert_allclose(ve2 + network.alpha * (vref - ve2), va + held, atol=1e-12)
 
 
 def test_fit_reproduces_measurement(network):
@@ -336,3 +349,30 @@ def test_missing_netlist_stops(tmp_path, missing):
     result = run_trim("table", "--netlists", str(tmp_path))
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# check the PNP unit count
+
+def test_pnp_units_read_from_the_emitters():
+    print("counting PNP units of the test netlists")
+    assert pnp_units(CASES / "core.spice", "core") == (1, 8)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XQ1 VSS VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40", "XQ1 VSS VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40 m=2", "own instance"),
+    ("XQ1 VSS VSS VA", "XQ1 VSS VSS VB", "on VA and on E2"),
+    ("XQ1 VSS VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40", "XQ1 VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40", "three nodes"),
+])
+def test_pnp_units_fail_on_a_garbled_core(tmp_path, old, new, message):
+    text = (CASES / "core.spice").read_text()
+    assert old in text
+    (tmp_path / "core.spice").write_text(text.replace(old, new))
+    with pytest.raises(TrimError, match=message):
+        pnp_units(tmp_path / "core.spice", "core")
+
+
+def test_more_units_lower_vref(network):
+    print("scaling both PNP arrays by three")
+    wider = Network(network.resistors, (3 * network.units[0], 3 * network.units[1]))
+    drop = predict(network, 0.0)[16] - predict(wider, 0.0)[16]
+    assert 0.015 < drop < 0.04

@@ -4,7 +4,6 @@ import numpy as np
 
 from . import TrimError
 
-Q2_UNITS = 8
 TOLERANCE = 1e-13
 ITERATIONS = 100
 
@@ -34,9 +33,9 @@ class PnpLaw:
         return (self.slope + 2.0 * self.curvature * u) / current + self.resistance
 
 
-# Law of the production trim, fitted from 1 to 8 uA at 27 C, tt; the tester
-# has no simulator, so it is typed in here
-TRIM_PNP = PnpLaw(0.72187, 0.02632)
+# Law of the production trim: the model bench's fit at 27 C, tt, from 0.1 to
+# 10 uA. The tester has no simulator, so it is typed in here.
+TRIM_PNP = PnpLaw(0.721492, 0.0260685, 5e-6, -1.3933e-5, 73.91)
 
 
 def branch(vref, series, shunt, units, pnp):
@@ -62,8 +61,9 @@ def branch(vref, series, shunt, units, pnp):
 def operating_point(network, vref, pnp=TRIM_PNP):
     """Emitter voltages and the slopes dVREF/dV of both branches at each VREF."""
     vref = np.asarray(vref, dtype=float)
-    va, _, slope_a = branch(vref, network.ra, network.rp1, 1, pnp)
-    ve2, _, slope_b = branch(vref, network.rb, network.rp2, Q2_UNITS, pnp)
+    q1_units, q2_units = network.units
+    va, _, slope_a = branch(vref, network.ra, network.rp1, q1_units, pnp)
+    ve2, _, slope_b = branch(vref, network.rb, network.rp2, q2_units, pnp)
     return va, ve2, slope_a, slope_b
 
 

@@ -38,6 +38,7 @@ TRIM_TEMP = 27.0
 TAP_COUNT = 32
 GROUND = "VSS"
 DRIVEN_NETS = ("VREF", "VA", "E2")
+PNP_PATTERN = re.compile(r"^sky130_fd_pr__pnp_05v5_", re.IGNORECASE)
 MODEL_PATTERN = re.compile(r"^sky130_fd_pr__res_(x?high)_po(?:_(\d+)p(\d+))?$", re.IGNORECASE)
 NUMBER_PATTERN = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 
@@ -192,11 +193,39 @@ def read_resistors(path, subckt):
             for name, a, b, kind, width, length, count in resistor_geometry(path, subckt)]
 
 
-class Network:
-    """Resistances of the two branches and the tap division of branch B."""
+def pnp_units(path, subckt):
+    """Number of PNP units whose emitter is on VA (Q1) and on E2 (the Q2 array)."""
+    path = pathlib.Path(path)
+    try:
+        instances = subckt_instances(path.read_text(), subckt)
+    except OSError as error:
+        raise TrimError(f"cannot read netlist {path}: {error.strerror}") from None
+    if instances is None:
+        raise TrimError(f"{path}: no subckt {subckt}")
+    counts = {"VA": 0, "E2": 0}
+    for name, nodes, model, parameters in instances:
+        if not PNP_PATTERN.match(model):
+            continue
+        if len(nodes) != 3:
+            raise TrimError(f"{path}: {name} needs three nodes, has {len(nodes)}")
+        if _number(parameters.get("m", "1"), f"{name} m") != 1:
+            raise TrimError(f"{path}: {name} has m, but each PNP unit must be its own instance")
+        emitter = nodes[2].upper()
+        if emitter in counts:
+            counts[emitter] += 1
+    if not counts["VA"] or not counts["E2"]:
+        raise TrimError(f"{path}: needs PNP units on VA and on E2, has {counts['VA']} and {counts['E2']}")
+    return counts["VA"], counts["E2"]
 
-    def __init__(self, resistors):
+
+class Network:
+    """Resistances of the two branches, the tap division of branch B and the PNP units of each branch."""
+
+    def __init__(self, resistors, units):
         self.resistors = list(resistors)
+        self.units = tuple(int(count) for count in units)
+        if len(self.units) != 2 or min(self.units) < 1:
+            raise TrimError(f"PNP units {units} are not two positive counts")
         nets = sorted({net for _, a, b, _ in self.resistors for net in (a, b)} - {GROUND})
         required = list(DRIVEN_NETS) + [tap_net(code) for code in range(TAP_COUNT)]
         missing = [net for net in required if net not in nets]
@@ -276,4 +305,4 @@ def load_network(folder):
     folder = pathlib.Path(folder)
     resistors = read_resistors(folder / "core.spice", "core")
     resistors += read_resistors(folder / "ladder.spice", "ladder")
-    return Network(resistors)
+    return Network(resistors, pnp_units(folder / "core.spice", "core"))

@@ -15,6 +15,11 @@ PLAUSIBLE_V = (1.0, 1.4)
 # Error budget of the trim computation, the model against the transistors
 COMPUTATION_BUDGET_V = 0.5e-3
 
+# The amplifier's DC gain from the model bench at tt (72.7 dB). Each code
+# step moves VREF, and the gain turns that into a small input error, which
+# tilts the steps by about 0.15 mV over the range.
+AMPLIFIER_GAIN = 4300.0
+
 
 class UntrimmableError(TrimError):
     """Raised for a part that no code brings within the trim's bound."""
@@ -37,13 +42,14 @@ def parse_measurement(text):
 
 
 def fit_offset(network, measured_v):
-    """Input offset that puts the model's VREF at the mid code on the measurement."""
-    return float(offset_for(network, measured_v, network.alpha[MID_CODE]))
+    """Input offset, taken at VREF = 1.2 V, that puts the model's VREF at the mid code on the measurement."""
+    held = float(offset_for(network, measured_v, network.alpha[MID_CODE]))
+    return held + (measured_v - TARGET_V) / AMPLIFIER_GAIN
 
 
 def predict(network, offset):
     """VREF at every code for one part."""
-    return vref_for(network, offset, network.alpha)
+    return vref_for(network, offset, network.alpha, gain=AMPLIFIER_GAIN, vref_at_offset=TARGET_V)
 
 
 def error_bound(predicted):
