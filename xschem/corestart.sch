@@ -10,18 +10,19 @@ C {devices/ipin.sym} 320 460 0 0 {name=p3 lab=NBIAS}
 C {devices/ipin.sym} -80 100 0 0 {name=p4 lab=PBIAS}
 C {devices/ipin.sym} 640 300 0 1 {name=p5 lab=VA}
 C {devices/opin.sym} 1340 200 0 0 {name=p6 lab=START}
-T {Core start-up: START stays high until each Q1 unit carries the current of QR, about a fifth of its own at tt} -220 -130 0 0 0.4 0.4 {}
+T {Core start-up: START stays high until each Q1 unit carries the current of QR, about a seventh of its own at tt} -220 -130 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pnp_05v5.sym} 0 460 0 0 {name=QR model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-T {same unit as Q1 at 0.21 uA:
-VR sits about 30 mV below VA
-once started} 40 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MR L=2 W=0.42 nf=1 mult=1
+T {same unit as Q1 at 0.15 uA:
+VR sits 20 mV or more below VA
+once started, at ss_cold too} 40 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MR L=2.8 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-T {0.21 uA from the bias unit,
-at its L and the least width} 40 150 0 0 0.2 0.2 {}
+T {0.15 uA from the bias unit:
+least width, and L longer than the
+unit's, for VA - VR at ss_cold} 40 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 580 300 0 1 {name=MA L=2 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
