@@ -11,8 +11,11 @@ specification alone. A later reader checked the plan as changed during the
 first cut, with the kit's models and short device runs, and rows 15 to 17 are
 that review's findings. Rows 20 to 26 come from a review of the first cut as
 built, run at seven corners beyond the three of the lock, with the kit's poly
-resistors run one at a time against temperature and in noise analysis. Coverage marked *pending* is listed in
-``signoff/pending``.
+resistors run one at a time against temperature and in noise analysis. Rows 27 to 33 come from the
+review of a later change to the core (three Q1 and 24 Q2 units in place of one and
+eight, for noise), by one reader given only the specification and the changed plan,
+who ran short decks of the kit's devices with ideal resistors and amplifier. Coverage
+marked *pending* is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +66,9 @@ resistors run one at a time against temperature and in noise analysis. Coverage 
      - blocks tempco
      - Shunts RP1 and RP2 from VA and from Q2's emitter make the PNP currents
        super-PTAT and move the zero-TC output to 1.2 V.
-     - ``tempco`` at every corner; the model's silicon estimate is *pending*
+     - ``tempco`` at every corner; the model bench prints the silicon
+       estimate beside it (``tc_silicon_ppm``), and ``doc/records.md`` gives
+       both over 400 model parts a corner
    * - 5
      - At ss_cold the tap sits at 0.83 V with VDDI at 1.59 V, so a standard
        NMOS switch is in weak inversion and a PMOS one is off. The tree
@@ -277,6 +282,73 @@ resistors run one at a time against temperature and in noise analysis. Coverage 
      - the tempco row's figure is not the silicon figure
      - RA, RT, RS, RB, the RP shunts and the bias resistor are res_high_po,
        whose tc1 and noise ngspice keeps, and RP and the ladder were fitted
-       again. The ladder stays res_xhigh_po; its share waits for the model.
-     - ``tempco`` and ``noise`` on the changed core; the model's estimate is
-       *pending*
+       again. The ladder stays res_xhigh_po. The model puts its body law back
+       from the kit's model file, and the noise bench adds its bodies'
+       thermal noise through their AC transimpedance to VREF.
+     - ``tempco`` and ``noise`` on the changed core; the model bench's
+       ``tc_silicon_ppm`` and ``bodies_nv``; the noise bench's
+       ``bodies_uv``
+   * - 27
+     - The changed plan stated 1.1 uA per Q1 unit, but with G = 9.28 at
+       code 16 and 1.2 V the kit's PNP needs about 1.62 uA per unit; an RA
+       sized for 1.1 uA leaves code 16 near 1.13 V, beyond the trim range.
+     - blocks the trim rows if followed
+     - RA was kept at 96.58 kohm and branch B refitted to it; the model
+       reads 1.62 uA per Q1 unit and 0.20 uA per Q2 unit at tt, and the
+       schematic's notes now say so.
+     - function_typical (1.1999 V) and the trim rows in the signoff run on
+       b5a0c4e
+   * - 28
+     - At a third of the current density the PNPs lose part of the
+       high-injection term that made dVBE slightly super-PTAT, so the
+       trimmed box grows by about 13 ppm/C at every corner in the reader's
+       decks, to 74 ppm/C at fs with a half-step trim error.
+     - costs margin on tempco
+     - Confirmed in the model: the nominal part at ss_cold moved from 37.5 to
+       44.9 ppm/C. The reader's fix, RP2 at 2.4 Mohm, was run in the model
+       over 200 parts a corner: it pulls ss_cold to about 60 ppm/C but
+       pushes ff_hot to 104 ppm/C, because the core's res_high_po carries a
+       temperature law that the reader's ideal resistors did not. RP was
+       kept, and the cost is written down in ``doc/failures.md``.
+     - locked tempco on ten samples a corner (67.1 ppm/C at most);
+       ``doc/records.md``
+   * - 29
+     - VA falls by about 35 mV, which lowers the input pair's tail node at
+       105 C to about 0.12 V at ss and 0.15 V at ff.
+     - costs margin on gain and PSRR when hot
+     - No change. The amplifier's own tail and pair sizes keep the rows:
+       PSRR 35.0 dB at least and phase margin 62.3 deg at least over the
+       six corners.
+     - psrr and phase_margin at every corner; ss at 105 C, 1.62 V and ff at
+       105 C, 1.62 V in ``doc/crossings.md``
+   * - 30
+     - The noise claim left out the amplifier's larger noise gain, since the
+       net feedback factor falls from 0.095 to 0.088: about 0.98 uV/rtHz,
+       not 0.97.
+     - stretch row only
+     - The transistor figure stands: 0.971 uV/rtHz at tt with the ladder
+       bodies, 0.932 from .noise alone.
+     - ``noise`` at tt
+   * - 31
+     - At a lower reference current the start-up reference node VR charges
+       more slowly, about 0.18 us later at ss_cold in the reader's estimate.
+     - costs wake-up margin
+     - The reference current went down further, to 0.15 uA, because the
+       comparator margin VA - VR at ss_cold had fallen to 13 mV; the slowest
+       cold sample now wakes in 3.73 us.
+     - wake_up_samples at ss_cold (3.73 us); the loop bench's
+       ``start_margin_mv`` (20.0 mV at ss_cold)
+   * - 32
+     - The production trim's PNP law is typed in at tt, so at sf it
+       mispredicts untrimmed VREF by 2.3 mV.
+     - costs margin
+     - No change to the procedure: the tester has no simulator, and the
+       trim's offset fit absorbs a constant error. The model bench itself
+       fits the law at every corner from its own PNP runs.
+     - trim_prediction at every corner (0.26 mV at most)
+   * - 33
+     - The specification speaks of a 1:8 pair, while the core now has three
+       and 24 units.
+     - cosmetic
+     - The ratio stays 1:8, and the documents say three and 24 units.
+     - the schematic's notes and the datasheet

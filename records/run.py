@@ -141,8 +141,11 @@ def main():
             print(f"{bench} at {corner}: exit {code}", file=sys.stderr)
 
     # model parts at every corner
+    made = (f"Reported again by `records/run.py --reuse` on commit {commit()}, {datetime.date.today().isoformat()}, "
+            "from the runs that the last `make records` left in build/records." if arguments.reuse else
+            f"Made by `make records` on commit {commit()}, {datetime.date.today().isoformat()}.")
     lines = ["# Records", "",
-             f"Made by `make records` on commit {commit()}, {datetime.date.today().isoformat()}. "
+             f"{made} "
              f"Each corner draws {PARTS} model parts (seed {SEED}) from the nominal model that the model bench builds "
              "there, with the mismatch spread that the spread bench reads from 40 copies of the PNP unit and of every "
              "resistor geometry (two samples), and the amplifier's offset spread from "
@@ -173,6 +176,11 @@ def main():
             failures.append(f"{refused} model parts at {corner} could not be trimmed")
         for source in ("spice", "silicon"):
             figures = summarise(results[source])
+            missed = round((100 - figures["yield"]) * figures["count"] / 100)
+            if missed:
+                failures.append(f"{missed} of {figures['count']} model parts at {corner} ({source} law) miss "
+                                f"{ERROR_LIMIT_MV:g} mV after trim or {TEMPCO_LIMIT_PPM:g} ppm/C "
+                                f"(worst tempco {figures['tempco_max']:.1f} ppm/C)")
             label = "model, ngspice law" if source == "spice" else "model, silicon law"
             table.append(f"| {corner} | {label} | {figures['count']} | {figures['untrimmed_sigma']:.2f} | "
                          f"{figures['error_max']:.2f} | {figures['tempco_max']:.1f} | {figures['tempco_mean']:.1f} | "

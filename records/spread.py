@@ -9,7 +9,7 @@ from benches import deck
 from benches.model import CORE_ACROSS_V, LADDER_ACROSS_V, LADDER_LOW_V, PNP_MODEL, geometry, instance_lines
 
 COPIES = 40
-PNP_AMPS = (1.1e-6, 0.2e-6)
+PNP_AMPS = (1.6e-6, 0.2e-6)
 
 
 def measure():

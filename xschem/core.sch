@@ -31,8 +31,8 @@ Narrowest strip to keep VA's capacitance low, 595 um2 (0.084 %)} -270 600 0 1 0.
 C {sky130_fd_pr/res_high_po_0p35.sym} 2200 620 0 0 {name=RP2 L=1700 model=res_high_po_0p35 spiceprefix=X mult=1}
 T {matches RP1} 2215 665 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} -20 620 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-T {Q1: three units, 1.1 uA each at tt, RP1 takes the rest of branch A.
-Three units and 24 for Q2 cut the PNPs' flicker noise at VREF by a sixth against 1:8} -60 450 0 0 0.2 0.2 {}
+T {Q1: three units, 1.6 uA each at tt, RP1 takes the rest of branch A.
+Three units and 24 for Q2 (0.2 uA each) cut the PNPs' flicker noise at VREF by an eighth against 1:8} -60 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 580 620 0 0 {name=Q2A model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 780 620 0 0 {name=Q2B model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 980 620 0 0 {name=Q2C model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}

@@ -10,7 +10,7 @@ C {devices/ipin.sym} 320 460 0 0 {name=p3 lab=NBIAS}
 C {devices/ipin.sym} -80 100 0 0 {name=p4 lab=PBIAS}
 C {devices/ipin.sym} 640 300 0 1 {name=p5 lab=VA}
 C {devices/opin.sym} 1340 200 0 0 {name=p6 lab=START}
-T {Core start-up: START stays high until each Q1 unit carries the current of QR, about a seventh of its own at tt} -220 -130 0 0 0.4 0.4 {}
+T {Core start-up: START stays high until each Q1 unit carries the current of QR, about a tenth of its own at tt} -220 -130 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pnp_05v5.sym} 0 460 0 0 {name=QR model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 T {same unit as Q1 at 0.15 uA:
 VR sits 20 mV or more below VA

@@ -2,7 +2,7 @@
 
 Matrim is a bandgap voltage reference for SKY130, built as a hard macro. Its output VREF is trimmed to 1.2 V within ±4 mV at 27 C by a 5-bit code, and it wakes from power-down to within 0.1 % of its final value in under 4 us into 10 pF. It serves duty-cycled sensor and converter chips that switch their reference off between conversions.
 
-The error amplifier's output is the reference. It drives two resistor branches into a 1:8 pair of pnp_05v5 devices, and its inputs sit at one VBE. The amplifier is a two-stage Miller op-amp with an nfet_01v8_lvt input pair, and it drives the 10 pF load directly. Its right-half-plane zero is moved onto the output pole by MZ, an nfet_01v8_lvt in triode whose gate comes from a replica of M6 and of MZ itself, so that 1/RZ tracks gm6 over process, supply and temperature.
+The error amplifier's output is the reference. It drives two resistor branches into pnp_05v5 units in a 1:8 ratio (three against 24), and its inputs sit at one VBE. The amplifier is a two-stage Miller op-amp with an nfet_01v8_lvt input pair, and it drives the 10 pF load directly. Its right-half-plane zero is moved onto the output pole by MZ, an nfet_01v8_lvt in triode whose gate comes from a replica of M6 and of MZ itself, so that 1/RZ tracks gm6 over process, supply and temperature.
 
 ```
              VDD            PD             TRIM[4:0]
@@ -27,47 +27,58 @@ The error amplifier's output is the reference. It drives two resistor branches i
                      +---+--------+  |  +------+------+ (external)
                      | core: RA,  |  +--+ ladder: 32  |
                      | RT, RS, RB,+-----+ taps across |
-                     | RP, Q1, Q2 | STOP| RS, lvt     |
-                     | (8 units)  | SBOT| switch tree |
-                     +------------+     +-------------+
-```
+                     | RP, Q1 (3),| STOP| RS, lvt     |
+                     | Q2 (24)    | SBOT| switch tree |
+                     +------------+     +--## Results
 
-## Results
-
-All figures below are from one `signoff run signoff/matrim.toml` on commit e56dc14 (run on 2026-12-25), planted fault included. The error amplifier is simulated from Magic's extraction of its layout (capacitance only) in every bench, and the other five blocks from their schematics. The rows hold at the three corners of the specification (tt, ss_cold, ff_hot) and at three project corners taken from the crossings: ss_cold_lowrc (ss, -40 C, 1.62 V, low resistors and capacitors), sf and fs (27 C, 1.8 V). That run took 5 min 15 s of wall time on 8 cores and 39 min 11 s of CPU time (user and system, from `/usr/bin/time -v`).
+The datasheet for a designer who integrates the macro is `doc/datasheet.md`. All figures below are from one `signoff run signoff/matrim.toml` on commit b5a0c4e (run on 2026-12-25), planted faults included. The error amplifier is simulated from Magic's extraction of its layout (capacitance only) in every bench, and the other five blocks from their schematics. The rows hold at the three corners of the specification (tt, ss_cold, ff_hot) and at three project corners taken from the crossings: ss_cold_lowrc (ss, -40 C, 1.62 V, low resistors and capacitors), sf and fs (27 C, 1.8 V). That run took 6 min 45 s of wall time on 8 cores and 46 min 27 s of CPU time (user and system, from `time`).
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
 | Untrimmed VREF at code 16, tt (function_typical) | 1.19 to 1.21 V | 1.1999 V | tt | extracted amplifier |
-| Untrimmed VREF at code 16, every corner (function_corners) | 1.15 to 1.25 V | 1.1963 to 1.2035 V | ff_hot, ss_cold_lowrc | extracted amplifier |
-| Supply current (supply_current) | at most 40 uA | 29.9 uA | tt | extracted amplifier |
-| Error after trim, 10 samples, 1.62 to 1.98 V, 27 C (vref_trimmed) | at most 4 mV | 2.77 mV | ff_hot, 1.62 V, sample 2 | extracted amplifier |
-| Tempco after trim, box method, -40 to 105 C, 10 samples (tempco) | at most 80 ppm/C | 65.9 ppm/C | ff_hot, sample 2 | extracted amplifier |
-| Trim range down, code 16 to 0, 27 C (trim_range_down) | at least 62 mV | 68.8 mV | fs | extracted amplifier |
-| Trim range up, code 16 to 31, 27 C (trim_range_up) | at least 62 mV | 64.5 mV | fs | extracted amplifier |
-| Largest step, 27 C (trim_step_max) | at most 5 mV | 4.40 mV | sf | extracted amplifier |
-| Smallest step, 27 C (trim_step_min) | at least 3 mV | 4.27 mV | sf | extracted amplifier |
-| Wake-up to 0.1 %, 10 pF (wake_up) | at most 4 us | 2.30 us | ss_cold | extracted amplifier |
-| Phase margin, codes 0, 16 and 31 (phase_margin) | at least 55 deg | 57.3 deg | ss_cold_lowrc | extracted amplifier |
-| PSRR at 10 kHz (psrr) | at least 30 dB | 32.9 dB | ss_cold_lowrc | extracted amplifier |
-| VREF after a 100 us supply ramp (startup) | 1.15 to 1.25 V | 1.1963 V | ff_hot | extracted amplifier |
+| Untrimmed VREF at code 16, every corner (function_corners) | 1.15 to 1.25 V | 1.1939 to 1.2035 V | ff_hot, ss_cold_lowrc | extracted amplifier |
+| Supply current (supply_current) | at most 40 uA | 30.2 uA | tt | extracted amplifier |
+| Error after trim, 10 samples, 1.62 to 1.98 V, 27 C (vref_trimmed) | at most 4 mV | 2.62 mV | ff_hot, 1.62 V, sample 4 | extracted amplifier |
+| Tempco after trim, box method, -40 to 105 C, 10 samples (tempco) | at most 80 ppm/C | 67.1 ppm/C | ss_cold, sample 6 | extracted amplifier |
+| Trim range down, code 16 to 0, 27 C (trim_range_down) | at least 62 mV | 68.0 mV | fs | extracted amplifier |
+| Trim range up, code 16 to 31, 27 C (trim_range_up) | at least 62 mV | 63.9 mV | fs | extracted amplifier |
+| Largest step, 27 C (trim_step_max) | at most 5 mV | 4.38 mV | sf | extracted amplifier |
+| Smallest step, 27 C (trim_step_min) | at least 3 mV | 4.19 mV | sf | extracted amplifier |
+| Wake-up to 0.1 %, 10 pF (wake_up) | at most 4 us | 2.43 us | ss_cold | extracted amplifier |
+| Phase margin, codes 0, 16 and 31 (phase_margin) | at least 55 deg | 62.3 deg | ss_cold_lowrc | extracted amplifier |
+| PSRR at 10 kHz (psrr) | at least 30 dB | 35.0 dB | sf | extracted amplifier |
+| VREF after a 100 us supply ramp (startup) | 1.15 to 1.25 V | 1.1939 V | ff_hot | extracted amplifier |
 | Power-down current, 105 C, 1.98 V (pd_current) | at most 300 nA | 0.037 nA | sf | extracted amplifier |
-| Noise at 1 kHz, stretch row (noise) | at most 1 uV/rtHz | 1.02 uV/rtHz, missed | tt | extracted amplifier |
-| Model against transistors (model_agreement) | at most 1 mV | not built | tt | pending |
-| Trim of parts 40 mV off centre, project row (trim_far_parts) | at most 4 mV | 2.31 mV | sf | extracted amplifier |
-| Trim model against the transistor sweep, every code, project row (trim_prediction) | at most 0.5 mV | 0.19 mV | ss_cold_lowrc | extracted amplifier |
+| Noise at 1 kHz, stretch row (noise) | at most 1 uV/rtHz | 0.971 uV/rtHz | tt | extracted amplifier, with the ladder bodies added |
+| Model against transistors at the trimmed code (model_agreement) | at most 1 mV | 0.014 mV | tt | model and extracted amplifier |
+| Trim of parts 40 mV off centre, project row (trim_far_parts) | at most 4 mV | 2.04 mV | ss_cold | extracted amplifier |
+| Trim model against the transistor sweep, every code, project row (trim_prediction) | at most 0.5 mV | 0.26 mV | ss_cold | extracted amplifier |
 | Nulling zero over output pole, codes 0, 16 and 31, project rows (zero_pole_low, zero_pole_high) | 0.7 to 1.3 | 0.84 to 1.27 | fs (low), ss_cold_lowrc (high) | extracted amplifier |
-| Highest VREF after PD release, project row (wake_peak) | at most 1.26 V | 1.70 V, missed | fs | pending |
-| Wake-up after PD pulses of 30, 100 and 300 ns, project row (wake_after_pulse) | at most 4 us | 1.88 us | ss_cold | extracted amplifier |
-| VREF after a supply dip to 0 V from the running state, project row (restart_after_off) | 1.15 to 1.25 V | 1.1963 to 1.2035 V | ff_hot, ss_cold_lowrc | extracted amplifier |
-| VREF after a supply dip to 0.9 V from the running state, project row (restart_after_brownout) | 1.15 to 1.25 V | 1.1963 to 1.2035 V | ff_hot, ss_cold_lowrc | extracted amplifier |
-| Wake-up on 10 samples, project row (wake_up_samples) | at most 4 us | 3.64 us | ss_cold, sample 7 | extracted amplifier |
-| Phase margin on 10 samples, project row (phase_margin_samples) | at least 55 deg | 57.9 deg | ss_cold, sample 3 | extracted amplifier |
+| Highest VREF after PD release, project row (wake_peak) | at most 1.26 V | 1.71 V, missed | fs | pending |
+| Wake-up after PD pulses of 30, 100 and 300 ns, project row (wake_after_pulse) | at most 4 us | 2.11 us | ss_cold | extracted amplifier |
+| VREF after a supply dip to 0 V from the running state, project row (restart_after_off) | 1.15 to 1.25 V | 1.1939 to 1.2035 V | ff_hot, ss_cold_lowrc | extracted amplifier |
+| VREF after a supply dip to 0.9 V from the running state, project row (restart_after_brownout) | 1.15 to 1.25 V | 1.1939 to 1.2035 V | ff_hot, ss_cold_lowrc | extracted amplifier |
+| Wake-up on 10 samples, project row (wake_up_samples) | at most 4 us | 3.73 us | ss_cold, sample 7 | extracted amplifier |
+| Phase margin on 10 samples, project row (phase_margin_samples) | at least 55 deg | 62.4 deg | ss_cold, sample 3 | extracted amplifier |
 | Amplifier input offset, 30 samples, `signoff/erramp.toml` (input_offset) | at most 0.5 mV (1 sigma) | 0.48 mV | tt | extracted amplifier |
 
-In the same run the trim bench read an untrimmed spread at code 16 of 7.2 mV (1 sigma over ten samples) at each of tt, ss_cold and ff_hot, from -14.5 to +13.7 mV, and the worst tempco after trim was 65.9 ppm/C (ff_hot, sample 2), with 52.8 ppm/C at tt and 49.6 ppm/C at ss_cold. The amplifier's input offset is 0.48 mV on the 30 samples of its own configuration (`signoff run signoff/erramp.toml` on 7b83129), but 0.52 mV on 200 samples of the same bench at tt (`signoff sim signoff/erramp.toml offset --corner tt --samples 200` on 7b83129), so the 0.5 mV budget is met on its row and not by a margin. Its pair sets most of it, and a larger pair costs phase margin through the tap pole (`doc/failures.md`).
+In the same run the trim bench read an untrimmed spread at code 16 of 7.5 mV (1 sigma over ten samples) at tt, and the worst tempco after trim was 67.1 ppm/C (ss_cold, sample 6), with 45.3 ppm/C at tt and 64.8 ppm/C at ff_hot. The amplifier's input offset is 0.48 mV on the 30 samples of its own configuration (`signoff run signoff/erramp.toml` on 7b83129), but 0.52 mV on 200 samples of the same bench at tt (`signoff sim signoff/erramp.toml offset --corner tt --samples 200` on 7b83129), so the 0.5 mV budget is met on its row and not by a margin.
 
-The power-down current comes straight from the kit's device models, which do not model the n-well to substrate diode of the header, so it is a lower bound. VREF still overshoots on every PD release (1.56 to 1.70 V over the six corners in this run), which is on the pending list with its best figure and the five trials made. The loop bench also prints RZ times gm6 (7.9 at ss_cold_lowrc to 9.6 at fs) and the start-up comparator's margin VA - VR (29.6 mV at ss_cold to 65.7 mV at ff_hot), which are not rows. The zero-to-pole rows take C1 and C2 from AC node admittances of the extracted amplifier, with VREF and VDDI held at AC ground. Two planted faults act on the layout: MZ's gate on VDDI (`tests/cases/faults/nulling_gate_at_vddi.patch`), which zero_pole_high caught in this run, and Cc's bottom plate on OUT1 (`tests/cases/faults/cc_bottom_plate_on_out1.patch`), which LVS catches in `signoff/erramp.toml`. Every mode change runs from rest and from the running state: the wake bench releases PD from rest and the pulse bench from the settled running state, the ramp bench powers up from 0 V and the dip bench drops VDD from the running state to 0 V and to 0.9 V (where VREF falls to between 0.14 and 0.55 V) before ramping it back, and the trim sweep steps the code while the core runs. The noise row is a stretch row and gates nothing. The other crossings of the specification's ranges run outside CI (`make crossings`), and their record is `doc/crossings.md`.
+The noise row is a stretch row and gates nothing. It was missed at 1.049 uV/rtHz until the core's PNPs went from one and eight units to three and 24, which cut their flicker noise at VREF from 0.89 to 0.78 uV/rtHz. The cost was about 10 ppm/C more tempco at ss_cold on average, so in the model's record one part of 400 at ss_cold misses 80 ppm/C (`doc/records.md`, `doc/failures.md`). The noise bench adds the thermal noise of the ladder's res_xhigh_po bodies, which ngspice leaves silent, to the .noise figure through each body's AC transimpedance to VREF: 0.932 uV/rtHz from .noise and 0.273 from the bodies.
+
+The power-down current comes straight from the kit's device models, which do not model the n-well to substrate diode of the header, so it is a lower bound. VREF still overshoots on every PD release (1.56 to 1.71 V over the six corners in this run), which is on the pending list with its best figure and the five trials made. The loop bench also prints RZ times gm6 (7.9 at ss_cold_lowrc to 9.6 at fs) and the start-up comparator's margin VA - VR (20.0 mV at ss_cold to 56.9 mV at ff_hot), which are not rows. The zero-to-pole rows take C1 and C2 from AC node admittances of the extracted amplifier, with VREF and VDDI held at AC ground.
+
+Three planted faults are in the run. MZ's gate on VDDI (`tests/cases/faults/nulling_gate_at_vddi.patch`, in the layout) fails zero_pole_high. One ladder unit at twice its length (`tests/cases/faults/ladder_unit_double_length.patch`, in the ladder generator and the schematic it writes) fails trim_step_max at 8.2 to 8.3 mV, and moves the model's step in the same way because the model reads the ladder from the netlist. Cc's bottom plate on OUT1 (`tests/cases/faults/cc_bottom_plate_on_out1.patch`, in the layout) fails LVS in `signoff/erramp.toml`. Every mode change runs from rest and from the running state: the wake bench releases PD from rest and the pulse bench from the settled running state, the ramp bench powers up from 0 V and the dip bench drops VDD from the running state to 0 V and to 0.9 V before ramping it back, and the trim sweep steps the code while the core runs. The other crossings of the specification's ranges run outside CI (`make crossings`), and their record is `doc/crossings.md`.
+
+Matrim has no logic: the trim code is five static pins. So it has no logic bench, no logic flow and no logic fault.
+
+CI (`.ci/run` on a fresh clone with an empty HOME) takes CI_TIME.
+
+## Model
+
+The model (`model/`) solves the core's equations, the same ones that the production trim uses in `trim/core.py`, with parameters that its bench (`benches/model.py`) takes from block simulations at the corner through signoff: the PNP unit's VBE at seven currents and every tempco temperature (fitted at each temperature as VBE(5 uA) + n VT ln(I/5 uA) + c ln²(I/5 uA) + rE I), every core and ladder resistor at every temperature, the amplifier's offset, DC gain and input noise from the amplifier alone with its bias and power cells, and the core's noise at the amplifier's input from .noise. It then runs the production trim on its own part and compares its VREF at the chosen code with the transistors' (model_agreement). It puts back the res_xhigh_po body's temperature law from the kit's model file, which ngspice drops, and prints that silicon tempco beside the ngspice one, and it adds the bodies' thermal noise from its own network equations. `make records` draws 400 model parts a corner from the mismatch spread of the blocks, runs the production trim on them, and writes `doc/records.md`, with ten transistor samples beside them and the noise spectrum. `make plots` draws the datasheet's curves from the last signoff run and the records.
+
+c/crossings.md`.
 
 ## Using it
 
@@ -79,6 +90,8 @@ make test   # what CI runs: netlists, the pytest tests, signoff on every configu
 make layout-png   # redraw doc/erramp_layout.png; needs a Python with the klayout module in $PYTHON_EXE
 make crossings    # the shortest benches at the crossings of the ranges, outside CI; writes doc/crossings.md
 make schematic-png   # redraw doc/erramp_sch.png from the schematic; needs ImageMagick's convert
+make records      # model parts and transistor samples for yield and tempco, and the noise spectrum, outside CI; writes doc/records.md
+make plots        # the datasheet's curves from the last signoff run and the records; needs matplotlib
 ```
 
 `.ci/run` installs what the tests import and then calls `make test`.
@@ -102,7 +115,7 @@ python3 -m trim choose --vref 1.1873
 python3 -m trim table      # nominal VREF and step for every code
 ```
 
-It reads the resistor values of the core and the ladder from the netlists in `build/`, fits the amplifier offset that puts its model of the core on the measurement, solves the core at every code with that offset, and picks the code nearest 1.2 V. A missing or implausible measurement stops it with an error, and so does a part whose predicted error at the chosen code exceeds half the largest step plus 0.5 mV: such a part cannot be trimmed and the command exits non-zero.
+It reads the resistor values and the PNP unit counts of the core and the ladder from the netlists in `build/`, fits the amplifier offset that puts its model of the core on the measurement, solves the core at every code with that offset and the amplifier's DC gain, and picks the code nearest 1.2 V. Its PNP law and the gain are typed in from the model bench at tt, because a tester has no simulator. A missing or implausible measurement stops it with an error, and so does a part whose predicted error at the chosen code exceeds half the largest step plus 0.5 mV: such a part cannot be trimmed and the command exits non-zero.
 
 ## Error amplifier layout
 
@@ -123,6 +136,8 @@ Magic numbers the extracted devices and splits M6 into its twelve fingers, so th
 | `spice/matrim.spice` | the assembly |
 | `benches/` | ngspice decks and the command benches run by signoff |
 | `trim/`, `measure/` | the production trim and the measurements that the benches use |
+| `model/` | the behavioural model: PNP law, resistor body law from the kit, VREF against code and temperature, model parts and noise |
+| `records/` | the records made outside CI and their benches |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with the inputs they use in `tests/cases/` |
-| `doc/` | the design review table, the notes on design failures, and pictures of the error amplifier's schematic (`erramp_sch.png`) and layout (`erramp_layout.png`) |
+| `doc/` | the datasheet, the records, the crossings, the design review table, the notes on design failures, the curves and their script (`plots.py`), and pictures of the error amplifier's schematic and layout |

@@ -1,0 +1,156 @@
+# Matrim bandgap reference: datasheet
+
+Matrim is a 1.2 V bandgap voltage reference for SKY130, delivered as a hard macro. Its output is trimmed at test to 1.2 V within ±4 mV by a static 5-bit code, and it wakes from power-down to within 0.1 % of its final value in under 4 us into 10 pF. It is meant for duty-cycled sensor and converter chips that switch their reference off between conversions, and it drives a 10 pF converter or comparator input directly.
+
+The error amplifier's output is the reference. It drives two resistor branches into pnp_05v5 units in a 1:8 ratio (three units against 24), and it holds the trim tap of branch B at the emitter voltage VA of branch A. VREF is then VBE1 plus G times dVBE, where the trim code sets G. The amplifier is a two-stage Miller op-amp with a low-threshold NMOS input pair. Its right-half-plane zero is moved onto the output pole by a triode NMOS whose gate comes from a replica of the output device, so that the zero tracks the output stage over process, supply and temperature.
+
+```
+             VDD            PD             TRIM[4:0]
+              |              |                 |
+        +-----+--------------+----+            |
+        | power: PMOS header,     |            |
+        | PD inverter, VREF       |            |
+        | pull-down               |            |
+        +-----+-------------------+            |
+              | VDDI                           |
+     +--------+---------+------------------+   |
+     |                  |                  |   |
+ +---+----+  NBIAS  +---+-------+  START   |   |
+ |  bias  +-------->| corestart +------+   |   |
+ | beta   |  PBIAS  +-----^-----+      |   |   |
+ | mult.  +-------+       | VA         v   |   |
+ +--------+       |  +----+------------+---+-+ |
+                  +->| erramp: lvt pair, M6, | |
+                     | Cc + MZ, MZ replica   +-+--------------> VREF
+                     +---^-----------^-------+ |         |
+                    INP  | VA    INM | TAP     |       10 pF
+                     +---+--------+  |  +------+------+ (external)
+                     | core: RA,  |  +--+ ladder: 32  |
+                     | RT, RS, RB,+-----+ taps across |
+                     | RP, Q1 (3),| STOP| RS, lvt     |
+                     | Q2 (24)    | SBOT| switch tree |
+                     +------------+     +-------------+
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | substrate and PNP collectors |
+| PD | input | power-down, active high, CMOS levels from VDD |
+| TRIM4 to TRIM0 | input | trim code, TRIM4 the MSB, static; code 16 is the untrimmed centre and a higher code gives a higher VREF |
+| VREF | output | 1.2 V into 10 pF, pulled to 0 V in power-down |
+
+Matrim has no logic. The trim code is five static pins that the integrating chip drives from its own fuses or registers, so the macro has no clock, no state and no digital bench.
+
+## Operating conditions
+
+| Parameter | Min | Max | Unit |
+|---|---|---|---|
+| Supply VDD | 1.62 | 1.98 | V |
+| Temperature | -40 | 105 | C |
+| Load on VREF | | 10 | pF, capacitive, no DC load |
+| PD and TRIM input levels | VSS | VDD | |
+
+VREF carries no DC load in every figure below. A resistive load adds to the branch currents that M6 supplies, and a load above 10 pF moves the output pole down and costs phase margin.
+
+## Electrical characteristics
+
+Every figure comes from one `signoff run signoff/matrim.toml` on commit b5a0c4e, over the three corners of the specification (tt: 27 C, 1.8 V; ss_cold: ss, -40 C, 1.62 V, high resistors and capacitors; ff_hot: ff, 105 C, 1.98 V, low resistors and capacitors) and three project corners (ss_cold_lowrc: ss, -40 C, 1.62 V, low resistors and capacitors; sf and fs at 27 C, 1.8 V). Typical is the tt figure. The error amplifier is simulated from Magic's extraction of its layout (capacitance only), and the other five blocks from their schematics. "Samples" are fixed-seed mismatch samples.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Source |
+|---|---|---|---|---|---|---|
+| VREF, untrimmed | code 16, tt | | 1.1999 V | | 1.19 to 1.21 V | transistors |
+| VREF, untrimmed | code 16, six corners | 1.1939 V | 1.1999 V | 1.2035 V | 1.15 to 1.25 V | transistors |
+| VREF error after trim | 27 C, 1.62 to 1.98 V, 3 corners, 10 samples each | 0.02 mV | | 2.62 mV | at most 4 mV | transistors |
+| Tempco after trim, box method | -40 to 105 C, 3 corners, 10 samples each | 24.2 ppm/C | 41.1 ppm/C | 67.1 ppm/C | at most 80 ppm/C | transistors |
+| Trim range down | code 16 to 0, 27 C | 68.0 mV | 68.3 mV | 69.0 mV | at least 62 mV | transistors |
+| Trim range up | code 16 to 31, 27 C | 63.9 mV | 64.1 mV | 64.8 mV | at least 62 mV | transistors |
+| Trim step | 27 C, every pair of neighbouring codes | 4.19 mV | | 4.38 mV | 3 to 5 mV | transistors |
+| Supply current | tt, settled | | 30.2 uA | | at most 40 uA | transistors |
+| Power-down current | 105 C, 1.98 V, PD high | 0.023 nA | 0.027 nA | 0.037 nA | at most 300 nA | transistors |
+| Wake-up to 0.1 % | PD falling edge, 10 pF | 1.50 us | 1.85 us | 2.43 us | at most 4 us | transistors |
+| Wake-up to 0.1 %, samples | ss_cold, 10 samples | 1.91 us | | 3.73 us | at most 4 us | transistors |
+| Wake-up after a PD pulse | pulses of 30, 100 and 300 ns from the running state | 1.32 us | 1.57 us | 2.11 us | at most 4 us | transistors |
+| VREF after a 100 us supply ramp | code 16, PD low | 1.1939 V | 1.1999 V | 1.2035 V | 1.15 to 1.25 V | transistors |
+| VREF after a supply dip | to 0 V and to 0.9 V from the running state | 1.1939 V | 1.1999 V | 1.2035 V | 1.15 to 1.25 V | transistors |
+| Highest VREF after PD release | 10 pF | 1.558 V | 1.660 V | 1.710 V | at most 1.26 V, **not met** | transistors |
+| Phase margin | codes 0, 16 and 31, 10 pF | 62.3 deg | 76.2 deg | 76.8 deg | at least 55 deg | transistors |
+| Phase margin, samples | ss_cold, 10 samples | 62.4 deg | | 78.3 deg | at least 55 deg | transistors |
+| Loop crossover | code 0, ss_cold_lowrc | | 0.64 MHz | | | transistors |
+| Nulling zero over output pole | codes 0, 16 and 31 | 0.84 | 0.91 to 0.95 | 1.27 | 0.7 to 1.3 | transistors |
+| PSRR | 10 kHz, 10 pF | 35.0 dB | 35.6 dB | 37.6 dB | at least 30 dB | transistors |
+| Output noise density | 1 kHz, tt, code 16 | | 0.971 uV/rtHz | | at most 1 uV/rtHz (stretch) | transistors, with the ladder bodies added |
+| Model against transistors | VREF at the trimmed code, tt | | 0.014 mV | | at most 1 mV | model |
+| Trim prediction | every code against the transistor sweep, 27 C | 0.04 mV | 0.16 mV | 0.26 mV | at most 0.5 mV | transistors and the trim's model |
+| Trim of far parts | parts about 40 mV off centre | 1.00 mV | 1.00 mV | 2.04 mV | at most 4 mV | transistors |
+| Amplifier input offset | amplifier alone, 30 samples, 1 sigma | | 0.48 mV | | at most 0.5 mV | extracted amplifier |
+
+The noise figure adds the thermal noise of the ladder's res_xhigh_po bodies to the .noise figure, because the kit's body is a behavioural resistor that ngspice leaves silent: 0.932 uV/rtHz from .noise and 0.273 uV/rtHz from the bodies, added in power. Of the .noise figure, the PNPs give 0.785, the input pair 0.387, the bias cell 0.196, the mirror 0.178 and the core resistors 0.143 uV/rtHz (noise bench, same run).
+
+The power-down current comes from the kit's device models, which do not model the header's n-well to substrate diode, so it is a lower bound.
+
+VREF overshoots on every PD release, to 1.56 to 1.71 V, before it settles within the wake-up time above. A converter must not sample VREF during the first 4 us after PD falls. This is an open item of the design, with five recorded attempts in the project's notes on design failures.
+
+## Records beyond CI
+
+These come from the model and from longer runs outside CI (`make records`), recorded in `doc/records.md` with the commit that made them.
+
+| Parameter | Conditions | Figure | Source |
+|---|---|---|---|
+| Untrimmed spread | code 16, 1 sigma | 5.8 mV (model, 400 parts a corner), 7.5 mV (10 transistor samples) | model, transistors |
+| Trim yield, error and tempco | 400 model parts a corner, tt, ss_cold, ff_hot | error after trim 2.8 mV at worst; every part within 80 ppm/C at tt and ff_hot, 399 of 400 at ss_cold (83.3 ppm/C at worst) | model |
+| Silicon tempco estimate | the ladder body's tc1 = -2.47e-3/C that ngspice drops, put back | within 1.5 ppm/C of the ngspice figure | model |
+| Noise spectrum | 1 Hz to 1 MHz, tt | see the curve below | transistors |
+
+## Curves
+
+VREF against temperature after trim, ten samples at each of tt, ss_cold and ff_hot:
+
+![VREF against temperature](vref_temperature.png)
+
+VREF against trim code at 27 C, at every corner:
+
+![VREF against trim code](vref_code.png)
+
+Wake-up from PD release at every corner:
+
+![Wake-up](wake.png)
+
+Loop gain and phase at the corner and code with the smallest margin:
+
+![Loop gain](loop.png)
+
+PSRR against frequency at every corner:
+
+![PSRR](psrr.png)
+
+Output noise density at tt, code 16:
+
+![Noise](noise.png)
+
+The curves are drawn by `make plots` from the folders of the signoff run and of `make records`.
+
+## Trim procedure
+
+The trim is applied once, at test, at 27 C and 1.8 V.
+
+1. Drive code 16 (TRIM4 high, the others low), release PD and wait at least 10 us.
+2. Measure VREF with an accuracy of 0.1 mV or better.
+3. Run `python3 -m trim choose --vref V`, where V is the reading in volts. It prints the code to program and the predicted error at that code.
+4. Program the code into the chip's fuses or registers that drive TRIM4 to TRIM0.
+
+The procedure reads the resistor values and the PNP unit counts of the core and ladder netlists, fits the amplifier offset that puts its model of the core on the measurement, solves the core at every code with that offset and with the amplifier's DC gain, and picks the code nearest 1.2 V. It needs no simulator, so it can run on the tester for every part. It refuses a missing or implausible reading (outside 1.0 to 1.4 V) and a part whose predicted error at the chosen code exceeds half the largest step plus 0.5 mV, with an error and a non-zero exit. Such a part cannot be trimmed and must be rejected. `python3 -m trim table` prints the nominal VREF and step of every code.
+
+## Power-down and wake-up
+
+With PD high, the header opens VDDI from VDD, the bias lines are pulled to their off rails and VREF is pulled to VSS, so every wake-up starts from the same state. When PD falls, the header restores VDDI, the beta multiplier starts through its level-sensitive injector, and corestart raises START, which pulls the amplifier's first stage low so that M6 charges VREF. START falls once each Q1 unit carries the current of the start-up reference PNP, and the loop then settles. The same sequence runs after a PD pulse of any length from the running state, after a supply ramp from 0 V and after a supply dip from the running state, with PD low throughout.
+
+## What is not covered
+
+- Only the error amplifier is drawn. The bias, core, ladder, start-up and power cells are schematics simulated with the kit's devices, so their wiring capacitance and the PNP array's common-centroid layout are not yet in any figure.
+- The wake-up overshoot above 1.26 V is not solved.
+- Noise comes from .noise, which is exact for this unclocked circuit. The ladder bodies' thermal noise is added from AC transimpedances, and no transient noise run was made.
+- Two crossings of the ranges miss a row outside CI (`doc/crossings.md`): at ff, 105 C, 1.98 V with high resistors and capacitors the trim prediction is 0.68 mV against 0.5 mV, and at ss, -40 C, 1.62 V with low resistors and capacitors two of ten mismatch samples have a phase margin below 55 deg (45.1 deg at worst). Both are listed in `signoff/pending`.
+- The macro has no logic, so there is no logic bench, flow or timing.
