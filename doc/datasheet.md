@@ -78,7 +78,7 @@ Every figure comes from one `signoff run signoff/matrim.toml` on commit b5a0c4e,
 | Highest VREF after PD release | 10 pF | 1.558 V | 1.660 V | 1.710 V | at most 1.26 V, **not met** | transistors |
 | Phase margin | codes 0, 16 and 31, 10 pF | 62.3 deg | 76.2 deg | 76.8 deg | at least 55 deg | transistors |
 | Phase margin, samples | ss_cold, 10 samples | 62.4 deg | | 78.3 deg | at least 55 deg | transistors |
-| Loop crossover | code 0, ss_cold_lowrc | | 0.64 MHz | | | transistors |
+| Loop crossover | ss_cold_lowrc, at the code of the smallest margin | | 0.64 MHz | | | transistors |
 | Nulling zero over output pole | codes 0, 16 and 31 | 0.84 | 0.91 to 0.95 | 1.27 | 0.7 to 1.3 | transistors |
 | PSRR | 10 kHz, 10 pF | 35.0 dB | 35.6 dB | 37.6 dB | at least 30 dB | transistors |
 | Output noise density | 1 kHz, tt, code 16 | | 0.971 uV/rtHz | | at most 1 uV/rtHz (stretch) | transistors, with the ladder bodies added |

@@ -1,6 +1,6 @@
 # Records
 
-Made by `make records` on commit b5a0c4e, 2026-12-25. Each corner draws 400 model parts (seed 2026) from the nominal model that the model bench builds there, with the mismatch spread that the spread bench reads from 40 copies of the PNP unit and of every resistor geometry (two samples), and the amplifier's offset spread from 30 samples of its own offset bench. Each part is trimmed by the production trim at 27 C and judged at its corner's supply, with its box tempco over -40 to 105 C at the chosen code. The silicon columns put back the res_xhigh_po body's temperature law that ngspice drops. The transistor columns are 10 mismatch samples of the trim and tempco benches at the same corner.
+Made by `make records` on commit f4b876d, 2026-12-25. Each corner draws 400 model parts (seed 2026) from the nominal model that the model bench builds there, with the mismatch spread that the spread bench reads from 40 copies of the PNP unit and of every resistor geometry (two samples), and the amplifier's offset spread from 30 samples of its own offset bench. Each part is trimmed by the production trim at 27 C and judged at its corner's supply, with its box tempco over -40 to 105 C at the chosen code. The silicon columns put back the res_xhigh_po body's temperature law that ngspice drops. The transistor columns are 10 mismatch samples of the trim and tempco benches at the same corner.
 
 | Corner | Source | Parts | Untrimmed sigma (mV) | Error after trim, worst (mV) | Tempco worst (ppm/C) | Tempco mean (ppm/C) | Yield |
 |---|---|---|---|---|---|---|---|
@@ -33,4 +33,5 @@ VREF noise density at code 16 from .noise of the whole macro (extracted amplifie
 
 ## Failures
 
-None in this run.
+- 1 of 400 model parts at ss_cold (spice law) miss 4 mV after trim or 80 ppm/C (worst tempco 83.3 ppm/C)
+- 1 of 400 model parts at ss_cold (silicon law) miss 4 mV after trim or 80 ppm/C (worst tempco 81.8 ppm/C)
