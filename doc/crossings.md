@@ -1,6 +1,6 @@
 # Crossings
 
-Run by `make crossings` on commit b5a0c4e with uncommitted changes, 2026-12-25. Each bench ran once through `signoff sim crossings/crossings.toml` at each crossing corner; the samples runs use seed 7. A row marked missed or not measured failed there.
+Run by `make crossings` on commit b284037, 2026-12-25. Each bench ran once through `signoff sim crossings/crossings.toml` at each crossing corner; the samples runs use seed 7. A row marked missed or not measured failed there.
 
 | Bench | Corner | Samples | Figures | Rows missed or not measured |
 |---|---|---|---|---|
