@@ -72,6 +72,8 @@ Three planted faults are in the run. MZ's gate on VDDI (`tests/cases/faults/null
 
 Matrim has no logic: the trim code is five static pins. So it has no logic bench, no logic flow and no logic fault.
 
+`signoff run signoff/matrim.toml --release` was tried once, on 8813e2d, and its last line was `SIGNOFF FAIL matrim (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, because wake_peak is still open, so no release is cut. `signoff run signoff/erramp.toml --release` on the same commit ended `SIGNOFF PASS erramp: 6 passed; not applicable: lef, rebuilt, goals`.
+
 CI (`.ci/run` on a fresh clone with an empty HOME) takes CI_TIME.
 
 ## Model
