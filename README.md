@@ -74,7 +74,7 @@ Matrim has no logic: the trim code is five static pins. So it has no logic bench
 
 `signoff run signoff/matrim.toml --release` was tried once, on 8813e2d, and its last line was `SIGNOFF FAIL matrim (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, because wake_peak is still open, so no release is cut. `signoff run signoff/erramp.toml --release` on the same commit ended `SIGNOFF PASS erramp: 6 passed; not applicable: lef, rebuilt, goals`.
 
-CI (`.ci/run` on a fresh clone with an empty HOME) takes CI_TIME.
+CI (`.ci/run` on a fresh clone of 2374f50 with an empty HOME) took 6 min 55 s of wall time and 46 min 20 s of CPU time, and exited 0: 197 pytest tests passed, `signoff/erramp.toml` ended SIGNOFF PASS and `signoff/matrim.toml` SIGNOFF OPEN with wake_peak open.
 
 ## Model
 
