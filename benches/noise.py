@@ -10,14 +10,13 @@ import sys
 
 import numpy as np
 
+from model.noise import thermal_current
 from trim import TrimError
 from trim.netlist import resistor_geometry, subckt_instances, xhigh_po_parts
 
 from . import deck
 from .rawfile import RawError, read_ascii
 
-BOLTZMANN = 1.380649e-23
-KELVIN = 273.15
 NOISE_HZ = 1e3
 LADDER_PORTS = {"STOP": "xdut.stop", "SBOT": "xdut.sbot"}
 PAIR_INPUTS = {"inm", "inp"}
@@ -134,7 +133,7 @@ def measure():
         found = values.get(f"z{index}", [])
         if len(found) != 1 or not found[0] >= 0:
             raise deck.BenchError(f"no transimpedance read for ladder unit {name}")
-        bodies += 4 * BOLTZMANN * (temp + KELVIN) / ohms * found[0] ** 2
+        bodies += thermal_current(ohms, temp) * found[0] ** 2
     groups["ladder bodies"] = bodies
     for name, power in sorted(groups.items(), key=lambda item: -item[1]):
         print(f"{name:28s} {np.sqrt(power) * 1e9:8.1f} nV/rtHz", file=sys.stderr)

@@ -10,6 +10,11 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
 
+def thermal_current(ohms, celsius):
+    """Current noise density 4kT/R of a resistor, in A^2/Hz."""
+    return 4.0 * BOLTZMANN * (celsius + KELVIN) / ohms
+
+
 def body_noise(resistors, bodies, shunts, tap, celsius):
     """Density (V/rtHz) at tap less VA from the thermal noise of the given resistor bodies.
 
@@ -43,8 +48,7 @@ def body_noise(resistors, bodies, shunts, tap, celsius):
     power = 0.0
     for name, a, b, _ in resistors:
         if name in bodies:
-            current_density = 4.0 * BOLTZMANN * (celsius + KELVIN) / bodies[name]
-            power += current_density * (at(a) - at(b)) ** 2
+            power += thermal_current(bodies[name], celsius) * (at(a) - at(b)) ** 2
     return float(np.sqrt(power))
 
 

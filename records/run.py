@@ -24,7 +24,8 @@ sys.path.insert(0, str(ROOT))
 from benches.tempco import TEMPERATURES  # noqa: E402
 from model import ModelError  # noqa: E402
 from model.population import draw, judge, read_record  # noqa: E402
-from trim.netlist import load_network, resistor_geometry, subckt_instances  # noqa: E402
+from benches.model import geometry, instance_lines  # noqa: E402
+from trim.netlist import load_network  # noqa: E402
 
 CONFIG = "records/records.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -59,13 +60,8 @@ def sample_figures(folder, bench):
 
 def resistor_groups():
     """Each core and ladder resistor's key in the spread bench's record: its model and parameters."""
-    groups = {}
-    for cell in ("core", "ladder"):
-        text = (ROOT / "build" / f"{cell}.spice").read_text()
-        for name, _, model, parameters in subckt_instances(text, cell) or []:
-            if "res_" in model:
-                groups[name] = f"{model} " + " ".join(f"{key}={value}" for key, value in parameters.items())
-    return groups
+    names = {name for name, *_ in geometry()}
+    return {name: f"{model} {parameters}" for name, (model, parameters) in instance_lines().items() if name in names}
 
 
 def population(corner, folder, offset_sigma_mv):
@@ -76,13 +72,12 @@ def population(corner, folder, offset_sigma_mv):
         raise ModelError(f"no spread record at {corner}")
     spread = {"resistors": {key: float(np.mean([s["resistors"][key] for s in spreads])) for key in spreads[0]["resistors"]},
               "pnp_v": {key: float(np.mean([s["pnp_v"][key] for s in spreads])) for key in spreads[0]["pnp_v"]}}
-    geometry = (resistor_geometry(ROOT / "build" / "core.spice", "core")
-                + resistor_geometry(ROOT / "build" / "ladder.spice", "ladder"))
+    resistors = geometry()
     trim_network = load_network(ROOT / "build")
     units = trim_network.units
     results = {"spice": [], "silicon": []}
     failures = 0
-    for spice, silicon in draw(record, geometry, units, resistor_groups(), spread, offset_sigma_mv * 1e-3, PARTS, SEED):
+    for spice, silicon in draw(record, resistors, units, resistor_groups(), spread, offset_sigma_mv * 1e-3, PARTS, SEED):
         try:
             results["spice"].append(judge(spice, trim_network, TEMPERATURES))
             results["silicon"].append(judge(silicon, trim_network, TEMPERATURES))

@@ -5,7 +5,8 @@ import sys
 import numpy as np
 
 from benches import deck
-from benches.noise import BOLTZMANN, KELVIN, ladder_units
+from benches.noise import ladder_units
+from model.noise import thermal_current
 
 POINTS_PER_DECADE = 10
 
@@ -32,7 +33,7 @@ def measure():
         impedance = np.loadtxt(folder / f"body{index}.dat")
         if impedance.shape[0] != len(frequency) or not np.allclose(impedance[:, 0], frequency, rtol=1e-6):
             raise deck.BenchError(f"transimpedance of {name} is not on the noise run's frequencies")
-        bodies += 4 * BOLTZMANN * (temp + KELVIN) / ohms * impedance[:, 1] ** 2
+        bodies += thermal_current(ohms, temp) * impedance[:, 1] ** 2
     total = np.sqrt(density ** 2 + bodies)
     np.savetxt(folder / "spectrum.csv", np.column_stack([frequency, density, np.sqrt(bodies), total]), delimiter=",",
                header="frequency_hz,spice_v_rthz,bodies_v_rthz,total_v_rthz", comments="")

@@ -21,6 +21,26 @@ from trim.procedure import AMPLIFIER_GAIN, MID_CODE, TARGET_V, choose, predict
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 NETLISTS = CASES / "trim_netlists"
+# An ngspice ASCII raw file of a one-point noise run, two devices
+BREAKDOWN = """Title: * noise breakdown case
+Date: Fri Dec 25 12:00:00  2026
+Plotname: Noise Spectral Density Curves - (V^2 or A^2)/Hz
+Flags: real
+No. Variables: 5
+No. Points: 1
+Variables:
+\t0\tfrequency\tfrequency
+\t1\tonoise_spectrum\tvoltage-density
+\t2\tonoise.m.xdut.xamp.x3.msky130_fd_pr__nfet_01v8_lvt\tvoltage-density
+\t3\tonoise.m.xdut.xamp.x3.msky130_fd_pr__nfet_01v8_lvt.1overf\tvoltage-density
+\t4\tonoise_q.xdut.xcore.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40\tvoltage-density
+Values:
+ 0\t1.000000000e+03
+\t5.000000000e-07
+\t3.000000000e-07
+\t2.000000000e-07
+\t4.000000000e-07
+"""
 CURRENTS = np.array([0.1, 0.2, 0.5, 1, 2, 5, 10]) * 1e-6
 
 
@@ -193,9 +213,15 @@ def test_silicon_network_scales_only_the_bodies():
         assert hot == pytest.approx(expected)
 
 
-def test_raw_file_and_breakdown_groups():
+def write_breakdown(folder):
+    path = folder / "breakdown.raw"
+    path.write_text(BREAKDOWN)
+    return path
+
+
+def test_raw_file_and_breakdown_groups(tmp_path):
     print("reading a noise breakdown")
-    raw = read_ascii(CASES / "model" / "breakdown.raw")
+    raw = read_ascii(write_breakdown(tmp_path))
     assert raw["frequency"] == [1e3]
     found = totals(raw)
     assert found == {"m.xdut.xamp.x3.msky130_fd_pr__nfet_01v8_lvt": 3e-7,
@@ -211,7 +237,7 @@ def test_raw_file_and_breakdown_groups():
 
 @pytest.mark.parametrize("change", ["count", "truncated", "text", "missing"])
 def test_raw_file_fails_when_garbled(tmp_path, change):
-    text = (CASES / "model" / "breakdown.raw").read_text()
+    text = BREAKDOWN
     path = tmp_path / "breakdown.raw"
     if change == "count":
         text = text.replace("No. Variables: 5", "No. Variables: 6")

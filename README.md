@@ -35,32 +35,32 @@ The datasheet for a designer who integrates the macro is `doc/datasheet.md`. All
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| Untrimmed VREF at code 16, tt (function_typical) | 1.19 to 1.21 V | 1.1999 V | tt | extracted amplifier |
-| Untrimmed VREF at code 16, every corner (function_corners) | 1.15 to 1.25 V | 1.1939 to 1.2035 V | ff_hot, ss_cold_lowrc | extracted amplifier |
-| Supply current (supply_current) | at most 40 uA | 30.2 uA | tt | extracted amplifier |
-| Error after trim, 10 samples, 1.62 to 1.98 V, 27 C (vref_trimmed) | at most 4 mV | 2.62 mV | ff_hot, 1.62 V, sample 4 | extracted amplifier |
-| Tempco after trim, box method, -40 to 105 C, 10 samples (tempco) | at most 80 ppm/C | 67.1 ppm/C | ss_cold, sample 6 | extracted amplifier |
-| Trim range down, code 16 to 0, 27 C (trim_range_down) | at least 62 mV | 68.0 mV | fs | extracted amplifier |
-| Trim range up, code 16 to 31, 27 C (trim_range_up) | at least 62 mV | 63.9 mV | fs | extracted amplifier |
-| Largest step, 27 C (trim_step_max) | at most 5 mV | 4.38 mV | sf | extracted amplifier |
-| Smallest step, 27 C (trim_step_min) | at least 3 mV | 4.19 mV | sf | extracted amplifier |
-| Wake-up to 0.1 %, 10 pF (wake_up) | at most 4 us | 2.43 us | ss_cold | extracted amplifier |
-| Phase margin, codes 0, 16 and 31 (phase_margin) | at least 55 deg | 62.3 deg | ss_cold_lowrc | extracted amplifier |
-| PSRR at 10 kHz (psrr) | at least 30 dB | 35.0 dB | sf | extracted amplifier |
-| VREF after a 100 us supply ramp (startup) | 1.15 to 1.25 V | 1.1939 V | ff_hot | extracted amplifier |
-| Power-down current, 105 C, 1.98 V (pd_current) | at most 300 nA | 0.037 nA | sf | extracted amplifier |
-| Noise at 1 kHz, stretch row (noise) | at most 1 uV/rtHz | 0.971 uV/rtHz | tt | extracted amplifier, with the ladder bodies added |
-| Model against transistors at the trimmed code (model_agreement) | at most 1 mV | 0.014 mV | tt | model and extracted amplifier |
-| Trim of parts 40 mV off centre, project row (trim_far_parts) | at most 4 mV | 2.04 mV | ss_cold | extracted amplifier |
-| Trim model against the transistor sweep, every code, project row (trim_prediction) | at most 0.5 mV | 0.26 mV | ss_cold | extracted amplifier |
-| Nulling zero over output pole, codes 0, 16 and 31, project rows (zero_pole_low, zero_pole_high) | 0.7 to 1.3 | 0.84 to 1.27 | fs (low), ss_cold_lowrc (high) | extracted amplifier |
+| Untrimmed VREF at code 16, tt (function_typical) | 1.19 to 1.21 V | 1.1999 V | tt | schematic, extracted amplifier |
+| Untrimmed VREF at code 16, every corner (function_corners) | 1.15 to 1.25 V | 1.1939 to 1.2035 V | ff_hot, ss_cold_lowrc | schematic, extracted amplifier |
+| Supply current (supply_current) | at most 40 uA | 30.2 uA | tt | schematic, extracted amplifier |
+| Error after trim, 10 samples, 1.62 to 1.98 V, 27 C (vref_trimmed) | at most 4 mV | 2.62 mV | ff_hot, 1.62 V, sample 4 | schematic, extracted amplifier |
+| Tempco after trim, box method, -40 to 105 C, 10 samples (tempco) | at most 80 ppm/C | 67.1 ppm/C | ss_cold, sample 6 | schematic, extracted amplifier |
+| Trim range down, code 16 to 0, 27 C (trim_range_down) | at least 62 mV | 68.0 mV | fs | schematic, extracted amplifier |
+| Trim range up, code 16 to 31, 27 C (trim_range_up) | at least 62 mV | 63.9 mV | fs | schematic, extracted amplifier |
+| Largest step, 27 C (trim_step_max) | at most 5 mV | 4.38 mV | sf | schematic, extracted amplifier |
+| Smallest step, 27 C (trim_step_min) | at least 3 mV | 4.19 mV | sf | schematic, extracted amplifier |
+| Wake-up to 0.1 %, 10 pF (wake_up) | at most 4 us | 2.43 us | ss_cold | schematic, extracted amplifier |
+| Phase margin, codes 0, 16 and 31 (phase_margin) | at least 55 deg | 62.3 deg | ss_cold_lowrc | schematic, extracted amplifier |
+| PSRR at 10 kHz (psrr) | at least 30 dB | 35.0 dB | sf | schematic, extracted amplifier |
+| VREF after a 100 us supply ramp (startup) | 1.15 to 1.25 V | 1.1939 V | ff_hot | schematic, extracted amplifier |
+| Power-down current, 105 C, 1.98 V (pd_current) | at most 300 nA | 0.037 nA | sf | schematic, extracted amplifier |
+| Noise at 1 kHz, stretch row (noise) | at most 1 uV/rtHz | 0.971 uV/rtHz | tt | schematic, extracted amplifier, ladder bodies added |
+| Model against transistors at the trimmed code (model_agreement) | at most 1 mV | 0.014 mV | tt | model against the schematic with the extracted amplifier |
+| Trim of parts 40 mV off centre, project row (trim_far_parts) | at most 4 mV | 2.04 mV | ss_cold | schematic, extracted amplifier |
+| Trim model against the transistor sweep, every code, project row (trim_prediction) | at most 0.5 mV | 0.26 mV | ss_cold | schematic, extracted amplifier |
+| Nulling zero over output pole, codes 0, 16 and 31, project rows (zero_pole_low, zero_pole_high) | 0.7 to 1.3 | 0.84 to 1.27 | fs (low), ss_cold_lowrc (high) | schematic, extracted amplifier |
 | Highest VREF after PD release, project row (wake_peak) | at most 1.26 V | 1.71 V, missed | fs | pending |
-| Wake-up after PD pulses of 30, 100 and 300 ns, project row (wake_after_pulse) | at most 4 us | 2.11 us | ss_cold | extracted amplifier |
-| VREF after a supply dip to 0 V from the running state, project row (restart_after_off) | 1.15 to 1.25 V | 1.1939 to 1.2035 V | ff_hot, ss_cold_lowrc | extracted amplifier |
-| VREF after a supply dip to 0.9 V from the running state, project row (restart_after_brownout) | 1.15 to 1.25 V | 1.1939 to 1.2035 V | ff_hot, ss_cold_lowrc | extracted amplifier |
-| Wake-up on 10 samples, project row (wake_up_samples) | at most 4 us | 3.73 us | ss_cold, sample 7 | extracted amplifier |
-| Phase margin on 10 samples, project row (phase_margin_samples) | at least 55 deg | 62.4 deg | ss_cold, sample 3 | extracted amplifier |
-| Amplifier input offset, 30 samples, `signoff/erramp.toml` (input_offset) | at most 0.5 mV (1 sigma) | 0.48 mV | tt | extracted amplifier |
+| Wake-up after PD pulses of 30, 100 and 300 ns, project row (wake_after_pulse) | at most 4 us | 2.11 us | ss_cold | schematic, extracted amplifier |
+| VREF after a supply dip to 0 V from the running state, project row (restart_after_off) | 1.15 to 1.25 V | 1.1939 to 1.2035 V | ff_hot, ss_cold_lowrc | schematic, extracted amplifier |
+| VREF after a supply dip to 0.9 V from the running state, project row (restart_after_brownout) | 1.15 to 1.25 V | 1.1939 to 1.2035 V | ff_hot, ss_cold_lowrc | schematic, extracted amplifier |
+| Wake-up on 10 samples, project row (wake_up_samples) | at most 4 us | 3.73 us | ss_cold, sample 7 | schematic, extracted amplifier |
+| Phase margin on 10 samples, project row (phase_margin_samples) | at least 55 deg | 62.4 deg | ss_cold, sample 3 | schematic, extracted amplifier |
+| Amplifier input offset, 30 samples, `signoff/erramp.toml` (input_offset) | at most 0.5 mV (1 sigma) | 0.48 mV | tt | extracted amplifier, `signoff run signoff/erramp.toml` on 7b83129 |
 
 In the same run the trim bench read an untrimmed spread at code 16 of 7.5 mV (1 sigma over ten samples) at tt, and the worst tempco after trim was 67.1 ppm/C (ss_cold, sample 6), with 45.3 ppm/C at tt and 64.8 ppm/C at ff_hot. The amplifier's input offset is 0.48 mV on the 30 samples of its own configuration (`signoff run signoff/erramp.toml` on 7b83129), but 0.52 mV on 200 samples of the same bench at tt (`signoff sim signoff/erramp.toml offset --corner tt --samples 200` on 7b83129), so the 0.5 mV budget is met on its row and not by a margin.
 
@@ -78,7 +78,7 @@ CI (`.ci/run` on a fresh clone of 2374f50 with an empty HOME) took 6 min 55 s of
 
 ## Model
 
-The model (`model/`) solves the core's equations, the same ones that the production trim uses in `trim/core.py`, with parameters that its bench (`benches/model.py`) takes from block simulations at the corner through signoff: the PNP unit's VBE at seven currents and every tempco temperature (fitted at each temperature as VBE(5 uA) + n VT ln(I/5 uA) + c ln²(I/5 uA) + rE I), every core and ladder resistor at every temperature, the amplifier's offset, DC gain and input noise from the amplifier alone with its bias and power cells, and the core's noise at the amplifier's input from .noise. It then runs the production trim on its own part and compares its VREF at the chosen code with the transistors' (model_agreement). It puts back the res_xhigh_po body's temperature law from the kit's model file, which ngspice drops, and prints that silicon tempco beside the ngspice one, and it adds the bodies' thermal noise from its own network equations. `make records` draws 400 model parts a corner from the mismatch spread of the blocks, runs the production trim on them, and writes `doc/records.md`, with ten transistor samples beside them and the noise spectrum. `make plots` draws the datasheet's curves from the last signoff run and the records.
+The model (`model/`) solves the core's equations, the same ones that the production trim uses in `trim/core.py`, with parameters that its bench (`benches/model.py`) takes from block simulations at the corner through signoff: the PNP unit's VBE at seven currents and every tempco temperature (fitted at each temperature as VBE(5 uA) + n VT ln(I/5 uA) + c ln²(I/5 uA) + rE I), every core and ladder resistor at every temperature, the amplifier's offset, DC gain and input noise from the amplifier alone with its bias and power cells, and the core's noise at the amplifier's input from .noise. It then runs the production trim on its own part and compares its VREF at the chosen code with the transistors' (model_agreement). It puts back the res_xhigh_po body's temperature law from the kit's model file, which ngspice drops, and prints that silicon tempco beside the ngspice one, and it adds the bodies' thermal noise from its own network equations. `make records` draws 400 model parts a corner from the mismatch spread of the blocks, runs the production trim on them, and writes `doc/records.md`, with ten transistor samples beside them and the noise spectrum. `make plots` draws the datasheet's curves from the last signoff run and the records; the committed curves come from the signoff run on b5a0c4e and `make records` on f4b876d.
 
 c/crossings.md`.
 

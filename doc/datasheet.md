@@ -57,35 +57,35 @@ VREF carries no DC load in every figure below. A resistive load adds to the bran
 
 ## Electrical characteristics
 
-Every figure comes from one `signoff run signoff/matrim.toml` on commit b5a0c4e, over the three corners of the specification (tt: 27 C, 1.8 V; ss_cold: ss, -40 C, 1.62 V, high resistors and capacitors; ff_hot: ff, 105 C, 1.98 V, low resistors and capacitors) and three project corners (ss_cold_lowrc: ss, -40 C, 1.62 V, low resistors and capacitors; sf and fs at 27 C, 1.8 V). Typical is the tt figure. The error amplifier is simulated from Magic's extraction of its layout (capacitance only), and the other five blocks from their schematics. "Samples" are fixed-seed mismatch samples.
+Every figure comes from one `signoff run signoff/matrim.toml` on commit b5a0c4e, over the three corners of the specification (tt: 27 C, 1.8 V; ss_cold: ss, -40 C, 1.62 V, high resistors and capacitors; ff_hot: ff, 105 C, 1.98 V, low resistors and capacitors) and three project corners (ss_cold_lowrc: ss, -40 C, 1.62 V, low resistors and capacitors; sf and fs at 27 C, 1.8 V). Typical is the tt figure. The last row alone comes from another run, named in it. The error amplifier is simulated from Magic's extraction of its layout (capacitance only), and the other five blocks from their schematics. "Samples" are fixed-seed mismatch samples.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
-| VREF, untrimmed | code 16, tt | | 1.1999 V | | 1.19 to 1.21 V | transistors |
-| VREF, untrimmed | code 16, six corners | 1.1939 V | 1.1999 V | 1.2035 V | 1.15 to 1.25 V | transistors |
-| VREF error after trim | 27 C, 1.62 to 1.98 V, 3 corners, 10 samples each | 0.02 mV | | 2.62 mV | at most 4 mV | transistors |
-| Tempco after trim, box method | -40 to 105 C, 3 corners, 10 samples each | 24.2 ppm/C | 41.1 ppm/C | 67.1 ppm/C | at most 80 ppm/C | transistors |
-| Trim range down | code 16 to 0, 27 C | 68.0 mV | 68.3 mV | 69.0 mV | at least 62 mV | transistors |
-| Trim range up | code 16 to 31, 27 C | 63.9 mV | 64.1 mV | 64.8 mV | at least 62 mV | transistors |
-| Trim step | 27 C, every pair of neighbouring codes | 4.19 mV | | 4.38 mV | 3 to 5 mV | transistors |
-| Supply current | tt, settled | | 30.2 uA | | at most 40 uA | transistors |
-| Power-down current | 105 C, 1.98 V, PD high | 0.023 nA | 0.027 nA | 0.037 nA | at most 300 nA | transistors |
-| Wake-up to 0.1 % | PD falling edge, 10 pF | 1.50 us | 1.85 us | 2.43 us | at most 4 us | transistors |
-| Wake-up to 0.1 %, samples | ss_cold, 10 samples | 1.91 us | | 3.73 us | at most 4 us | transistors |
-| Wake-up after a PD pulse | pulses of 30, 100 and 300 ns from the running state | 1.32 us | 1.57 us | 2.11 us | at most 4 us | transistors |
-| VREF after a 100 us supply ramp | code 16, PD low | 1.1939 V | 1.1999 V | 1.2035 V | 1.15 to 1.25 V | transistors |
-| VREF after a supply dip | to 0 V and to 0.9 V from the running state | 1.1939 V | 1.1999 V | 1.2035 V | 1.15 to 1.25 V | transistors |
-| Highest VREF after PD release | 10 pF | 1.558 V | 1.660 V | 1.710 V | at most 1.26 V, **not met** | transistors |
-| Phase margin | codes 0, 16 and 31, 10 pF | 62.3 deg | 76.2 deg | 76.8 deg | at least 55 deg | transistors |
-| Phase margin, samples | ss_cold, 10 samples | 62.4 deg | | 78.3 deg | at least 55 deg | transistors |
-| Loop crossover | ss_cold_lowrc, at the code of the smallest margin | | 0.64 MHz | | | transistors |
-| Nulling zero over output pole | codes 0, 16 and 31 | 0.84 | 0.91 to 0.95 | 1.27 | 0.7 to 1.3 | transistors |
-| PSRR | 10 kHz, 10 pF | 35.0 dB | 35.6 dB | 37.6 dB | at least 30 dB | transistors |
-| Output noise density | 1 kHz, tt, code 16 | | 0.971 uV/rtHz | | at most 1 uV/rtHz (stretch) | transistors, with the ladder bodies added |
-| Model against transistors | VREF at the trimmed code, tt | | 0.014 mV | | at most 1 mV | model |
-| Trim prediction | every code against the transistor sweep, 27 C | 0.04 mV | 0.16 mV | 0.26 mV | at most 0.5 mV | transistors and the trim's model |
-| Trim of far parts | parts about 40 mV off centre | 1.00 mV | 1.00 mV | 2.04 mV | at most 4 mV | transistors |
-| Amplifier input offset | amplifier alone, 30 samples, 1 sigma | | 0.48 mV | | at most 0.5 mV | extracted amplifier |
+| VREF, untrimmed | code 16, tt | | 1.1999 V | | 1.19 to 1.21 V | schematic, extracted amplifier |
+| VREF, untrimmed | code 16, six corners | 1.1939 V | 1.1999 V | 1.2035 V | 1.15 to 1.25 V | schematic, extracted amplifier |
+| VREF error after trim | 27 C, 1.62 to 1.98 V, 3 corners, 10 samples each | 0.02 mV | | 2.62 mV | at most 4 mV | schematic, extracted amplifier |
+| Tempco after trim, box method | -40 to 105 C, 3 corners, 10 samples each | 24.2 ppm/C | 41.1 ppm/C | 67.1 ppm/C | at most 80 ppm/C | schematic, extracted amplifier |
+| Trim range down | code 16 to 0, 27 C | 68.0 mV | 68.3 mV | 69.0 mV | at least 62 mV | schematic, extracted amplifier |
+| Trim range up | code 16 to 31, 27 C | 63.9 mV | 64.1 mV | 64.8 mV | at least 62 mV | schematic, extracted amplifier |
+| Trim step | 27 C, every pair of neighbouring codes | 4.19 mV | | 4.38 mV | 3 to 5 mV | schematic, extracted amplifier |
+| Supply current | tt, settled | | 30.2 uA | | at most 40 uA | schematic, extracted amplifier |
+| Power-down current | 105 C, 1.98 V, PD high | 0.023 nA | 0.027 nA | 0.037 nA | at most 300 nA | schematic, extracted amplifier |
+| Wake-up to 0.1 % | PD falling edge, 10 pF | 1.50 us | 1.85 us | 2.43 us | at most 4 us | schematic, extracted amplifier |
+| Wake-up to 0.1 %, samples | ss_cold, 10 samples | 1.91 us | | 3.73 us | at most 4 us | schematic, extracted amplifier |
+| Wake-up after a PD pulse | pulses of 30, 100 and 300 ns from the running state | 1.32 us | 1.57 us | 2.11 us | at most 4 us | schematic, extracted amplifier |
+| VREF after a 100 us supply ramp | code 16, PD low | 1.1939 V | 1.1999 V | 1.2035 V | 1.15 to 1.25 V | schematic, extracted amplifier |
+| VREF after a supply dip | to 0 V and to 0.9 V from the running state | 1.1939 V | 1.1999 V | 1.2035 V | 1.15 to 1.25 V | schematic, extracted amplifier |
+| Highest VREF after PD release | 10 pF | 1.558 V | 1.660 V | 1.710 V | at most 1.26 V, **not met** | schematic, extracted amplifier |
+| Phase margin | codes 0, 16 and 31, 10 pF | 62.3 deg | 76.2 deg | 76.8 deg | at least 55 deg | schematic, extracted amplifier |
+| Phase margin, samples | ss_cold, 10 samples | 62.4 deg | | 78.3 deg | at least 55 deg | schematic, extracted amplifier |
+| Loop crossover | ss_cold_lowrc, at the code of the smallest margin | | 0.64 MHz | | | schematic, extracted amplifier |
+| Nulling zero over output pole | codes 0, 16 and 31 | 0.84 | 0.91 to 0.95 | 1.27 | 0.7 to 1.3 | schematic, extracted amplifier |
+| PSRR | 10 kHz, 10 pF | 35.0 dB | 35.6 dB | 37.6 dB | at least 30 dB | schematic, extracted amplifier |
+| Output noise density | 1 kHz, tt, code 16 | | 0.971 uV/rtHz | | at most 1 uV/rtHz (stretch) | schematic, extracted amplifier, ladder bodies added |
+| Model against transistors | VREF at the trimmed code, tt | | 0.014 mV | | at most 1 mV | model against the schematic with the extracted amplifier |
+| Trim prediction | every code against the transistor sweep, 27 C | 0.04 mV | 0.16 mV | 0.26 mV | at most 0.5 mV | the trim's model against the schematic with the extracted amplifier |
+| Trim of far parts | parts about 40 mV off centre | 1.00 mV | 1.00 mV | 2.04 mV | at most 4 mV | schematic, extracted amplifier |
+| Amplifier input offset | amplifier alone, 30 samples, 1 sigma | | 0.48 mV | | at most 0.5 mV | extracted amplifier (`signoff run signoff/erramp.toml` on 7b83129) |
 
 The noise figure adds the thermal noise of the ladder's res_xhigh_po bodies to the .noise figure, because the kit's body is a behavioural resistor that ngspice leaves silent: 0.932 uV/rtHz from .noise and 0.273 uV/rtHz from the bodies, added in power. Of the .noise figure, the PNPs give 0.785, the input pair 0.387, the bias cell 0.196, the mirror 0.178 and the core resistors 0.143 uV/rtHz (noise bench, same run).
 
@@ -95,14 +95,14 @@ VREF overshoots on every PD release, to 1.56 to 1.71 V, before it settles within
 
 ## Records beyond CI
 
-These come from the model and from longer runs outside CI (`make records`), recorded in `doc/records.md` with the commit that made them.
+These come from the model and from longer runs outside CI, all from one `make records` on commit f4b876d (`doc/records.md`).
 
 | Parameter | Conditions | Figure | Source |
 |---|---|---|---|
-| Untrimmed spread | code 16, 1 sigma | 5.8 mV (model, 400 parts a corner), 7.5 mV (10 transistor samples) | model, transistors |
+| Untrimmed spread | code 16, 1 sigma | 5.8 mV (model, 400 parts a corner), 7.5 mV (10 samples, tt) | model; schematic with the extracted amplifier |
 | Trim yield, error and tempco | 400 model parts a corner, tt, ss_cold, ff_hot | error after trim 2.8 mV at worst; every part within 80 ppm/C at tt and ff_hot, 399 of 400 at ss_cold (83.3 ppm/C at worst) | model |
 | Silicon tempco estimate | the ladder body's tc1 = -2.47e-3/C that ngspice drops, put back | within 1.5 ppm/C of the ngspice figure | model |
-| Noise spectrum | 1 Hz to 1 MHz, tt | see the curve below | transistors |
+| Noise spectrum | 1 Hz to 1 MHz, tt | see the curve below | schematic, extracted amplifier |
 
 ## Curves
 
@@ -130,7 +130,7 @@ Output noise density at tt, code 16:
 
 ![Noise](noise.png)
 
-The curves are drawn by `make plots` from the folders of the signoff run and of `make records`.
+The curves are drawn by `make plots` from the folders of the signoff run on b5a0c4e (schematic with the extracted amplifier) and, for the noise, of `make records` on f4b876d.
 
 ## Trim procedure
 

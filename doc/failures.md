@@ -62,6 +62,9 @@ With the extracted amplifier, sample 7 at ss_cold woke in 4.008 us (signoff run 
 ## Offset judged on 30 samples
 The offset row's 30 samples read 0.49 mV on the schematic, then 0.60 mV after two unused devices were dropped from the bench deck, because the mismatch draws follow the order of devices in the deck. On 200 samples the same amplifier reads 0.49 mV (schematic) and 0.52 mV (extracted). Sizes are now judged on 200 samples; the row keeps its 30.
 
+## PNP law of the model off by 0.34 mV
+The model's first PNP law was one fit over every current and temperature, VG0 (1 - T/T0) + VBE0 T/T0 - eta VT ln(T/T0) + n VT ln(I/I0), and it missed the PNP unit's simulated VBE by up to 337 uV (at 10 uA and 105 C), which times G would be about 3 mV at VREF. The residual followed the current: the fall of the current gain at low current and the series resistance at high current. The law is now fitted at each simulated temperature as VBE(5 uA) + n VT u + c u^2 + rE I, with u = ln(I / 5 uA), which misses by 2.6 uV at most, and the model bench stops if any fit misses by more than 20 uV.
+
 ## Noise at 1 kHz above the stretch row
 Once the ladder's res_xhigh_po bodies were put back (ngspice leaves them silent), the noise bench read 1.049 uV/rtHz at 1 kHz at tt, against 1 uV/rtHz: 1.016 from .noise and 0.262 from the bodies (noise bench, work after 9a34b03). The breakdown from .noise gave 0.892 uV/rtHz to the PNPs, 0.739 of it from the single Q1 unit, then 0.372 to the input pair, 0.190 to the bias cell and 0.171 to the mirror. The kit's PNP has af = 1.30, so its flicker voltage falls with more units at a lower current density. Three trials were run with the noise and main benches at tt, on a scratch copy of 7c08959.
 1. Q1 as two units and Q2 as 16, netlist only: 0.977 uV/rtHz, but VREF at code 16 fell to 1.181 V. With RT raised to put code 16 back near 1.2 V and the start-up reference current halved, VREF was 1.208 V and the noise 0.993 uV/rtHz, too close to the row to keep.
