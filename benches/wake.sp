@@ -24,9 +24,10 @@ CLOAD vref 0 10p
 .option noopiter
 
 .control
-save v(vref) v(pd)
+save v(vref) v(pd) v(xdut.start)
 tran 2n 12u 0 2n
 wrdata wake.dat v(vref) v(pd)
+wrdata wake_start.dat v(xdut.start) v(pd)
 .endc
 
 .end

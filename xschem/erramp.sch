@@ -10,6 +10,8 @@ C {devices/ipin.sym} 200 570 0 0 {name=p3 lab=NBIAS}
 C {devices/ipin.sym} 200 400 0 0 {name=p5 lab=INM}
 C {devices/ipin.sym} 720 400 0 1 {name=p6 lab=INP}
 C {devices/ipin.sym} 880 400 0 0 {name=p7 lab=START}
+C {devices/ipin.sym} 2200 260 0 0 {name=p9 lab=STARTB}
+C {devices/ipin.sym} 720 90 0 0 {name=p10 lab=WAKE}
 C {devices/opin.sym} 2820 300 0 0 {name=p8 lab=VREF}
 T {Error amplifier: two-stage Miller, lvt input pair, MZ nulling device with replica bias} -100 -130 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 90 0 1 {name=M3 L=10 W=6 nf=1 mult=1
@@ -25,7 +27,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-T {matched to M3} 710 80 0 0 0.2 0.2 {}
+T {matched to M3} 640 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 400 0 0 {name=M1 L=6 W=48 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -55,13 +57,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 T {switch, START from corestart} 1070 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 570 0 0 {name=M9 L=2 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 960 570 0 0 {name=M9 L=2 W=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-T {1 uA limit: VREF ramps at
-about 1.4 V/us through CC} 1070 590 0 0 0.2 0.2 {}
+T {3 uA while START is high: pulls
+OUT1 down against MPRE's end and
+M6 brings VREF up within 2.5 us} 1070 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 300 0 0 {name=M14 L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -133,6 +136,22 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 T {4 uA sink keeps M6
 in its loop at light load} 2790 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 90 0 0 {name=MPRE L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+T {holds OUT1 at VDDI, so M6 off,
+until the wake window closes:
+VREF does not jump at release} 830 30 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2260 260 0 0 {name=MLIFT L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+T {lifts VGZ to VDDI while START is
+high: MZ conducts, so Cc holds
+OUT1 and bounds the VREF ramp} 2350 200 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 400 180 0 0 {name=l1 sig_type=std_logic lab=N1}
 C {devices/lab_wire.sym} 400 480 0 0 {name=l2 sig_type=std_logic lab=TAIL}
 C {devices/lab_wire.sym} 860 180 0 0 {name=l3 sig_type=std_logic lab=OUT1}
@@ -183,13 +202,15 @@ N 660 400 720 400 {lab=INP}
 N 200 570 420 570 {lab=NBIAS}
 N -100 0 300 0 {lab=VDDI}
 N 300 0 620 0 {lab=VDDI}
-N 620 0 2700 0 {lab=VDDI}
+N 620 0 800 0 {lab=VDDI}
+N 800 0 2700 0 {lab=VDDI}
 N -100 660 460 660 {lab=VSS}
 N 460 660 980 660 {lab=VSS}
 N 980 660 1340 660 {lab=VSS}
 N 1340 660 1960 660 {lab=VSS}
 N 1960 660 2700 660 {lab=VSS}
-N 620 180 980 180 {lab=OUT1}
+N 620 180 800 180 {lab=OUT1}
+N 800 180 980 180 {lab=OUT1}
 N 980 180 1280 180 {lab=OUT1}
 N 1280 180 1900 180 {lab=OUT1}
 N 1900 180 2340 180 {lab=OUT1}
@@ -252,7 +273,8 @@ N 1880 440 1920 440 {lab=VGZ}
 N 1960 470 1960 500 {lab=X}
 N 1960 500 1960 540 {lab=X}
 N 1960 600 1960 660 {lab=VSS}
-N 1960 370 2300 370 {lab=VGZ}
+N 1960 370 2280 370 {lab=VGZ}
+N 2280 370 2300 370 {lab=VGZ}
 N 2340 180 2340 340 {lab=OUT1}
 N 2340 370 2360 370 {lab=OUT1}
 N 2360 340 2360 370 {lab=OUT1}
@@ -274,3 +296,17 @@ N 2700 300 2700 520 {lab=VREF}
 N 2700 520 2700 540 {lab=VREF}
 N 2700 300 2820 300 {lab=VREF}
 N 2620 570 2660 570 {lab=NBIAS}
+N 800 0 800 60 {lab=VDDI}
+N 800 60 820 60 {lab=VDDI}
+N 820 60 820 90 {lab=VDDI}
+N 800 120 800 180 {lab=OUT1}
+N 720 90 760 90 {lab=WAKE}
+N 2280 290 2280 370 {lab=VGZ}
+N 2200 260 2240 260 {lab=STARTB}
+N 2280 230 2300 230 {lab=VDDI}
+N 2300 230 2300 260 {lab=VDDI}
+N 2280 210 2280 230 {lab=VDDI}
+N 2280 210 2330 210 {lab=VDDI}
+C {devices/lab_pin.sym} 2330 210 0 1 {name=l15 sig_type=std_logic lab=VDDI}
+N 800 90 820 90 {lab=VDDI}
+N 2280 260 2300 260 {lab=VDDI}
