@@ -130,7 +130,7 @@ VPD pd 0 0
 VSTART start 0 0
 xpower vdd 0 pd pdb vddi vref power
 xbias vddi 0 pd pdb nbias pbias bias
-xamp vddi 0 nbias tap va start vref erramp
+xamp vddi 0 nbias tap va start vddi vddi vref erramp
 VINP va 0 dc {first['va']} ac 1
 EFB tap_dc 0 vref 0 {first['va'] / TARGET_V}
 LFB tap_dc tap 1e9

@@ -4,9 +4,10 @@
 
 .param vdd=1.8
 .param pulse_ns=30
+.param pulse_us=7
 VDD vdd 0 {vdd}
-VPD pd_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 7u 0 7.001u {vdd}
-+ {7.001e-6 + pulse_ns * 1e-9} {vdd} {7.002e-6 + pulse_ns * 1e-9} 0)
+VPD pd_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 {pulse_us * 1e-6} 0 {pulse_us * 1e-6 + 1e-9} {vdd}
++ {pulse_us * 1e-6 + 1e-9 + pulse_ns * 1e-9} {vdd} {pulse_us * 1e-6 + 2e-9 + pulse_ns * 1e-9} 0)
 RPD pd_drive pd 1k
 VT4 t4_drive 0 {vdd}
 VT3 t3_drive 0 0
@@ -43,6 +44,13 @@ foreach width 30 100 300
     echo "not running before the $width ns pulse: VREF $&vref_before V"
   end
 end
+
+* toggle PD inside the wake window: 50 ns high, 0.15 us after the first release
+alterparam pulse_us = 1.15
+alterparam pulse_ns = 50
+reset
+tran 2n 8u 1.05u 2n
+wrdata toggle.dat v(vref) v(pd)
 .endc
 
 .end

@@ -95,10 +95,13 @@ def slowest(wakes):
 def measure_pulses(argv):
     parser = argparse.ArgumentParser(
         prog="python3 -m measure pulses",
-        description="Wake-up time after each PD pulse, each from 'wrdata FILE v(vref) v(pd)' "
-                    "of a run that starts after the first wake-up, and the slowest of them.")
+        description="Wake-up time and peak after each PD pulse, each from 'wrdata FILE v(vref) v(pd)' "
+                    "of a run that starts after the first wake-up, the slowest wake and the highest peak.")
     parser.add_argument("records", nargs="+", type=pulse_record, metavar="WIDTH_NS=RECORD",
                         help="pulse width in ns and the wrdata file of that run")
+    parser.add_argument("--toggle", metavar="RECORD",
+                        help="wrdata file of a run that starts inside the wake window, where PD "
+                             "rises and falls again before VREF has settled")
     arguments = parser.parse_args(argv)
     widths = [width for width, _ in arguments.records]
     if len(set(widths)) != len(widths):
@@ -106,22 +109,41 @@ def measure_pulses(argv):
 
     # measure each pulse from its own PD fall
     wakes = []
+    peaks = []
     for width, path in arguments.records:
-        time, (vref, pd) = wrdata.read(path, 2, minimum_rows=3)
-
-        # refuse a record that holds the first wake-up, whose PD fall would be taken
-        if pd[0] >= 0.5 * pd.max():
-            raise MeasureError(f"{width} ns pulse: PD is high at the start of {path}; "
-                               "the record must start in the running state")
-        try:
-            wakes.append((width, wake_time(time, vref, pd)))
-        except MeasureError as error:
-            raise MeasureError(f"{width} ns pulse: {error}") from None
-        print(f"{width} ns pulse: {wakes[-1][1] * 1e6:.4f} us", file=sys.stderr)
+        seconds, peak = recovery(path, f"{width} ns pulse")
+        wakes.append((width, seconds))
+        peaks.append((f"peak_{width}ns_v", peak))
+        print(f"{width} ns pulse: {seconds * 1e6:.4f} us, peak {peak:.4f} V", file=sys.stderr)
 
     results = [(f"t_{width}ns_us", seconds * 1e6) for width, seconds in wakes]
     results.append(("t_wake_us", slowest(wakes)[1] * 1e6))
+
+    # the toggle inside the window counts towards the peak, not the slowest pulse
+    if arguments.toggle:
+        seconds, peak = recovery(arguments.toggle, "toggle")
+        print(f"toggle: {seconds * 1e6:.4f} us, peak {peak:.4f} V", file=sys.stderr)
+        results.append(("t_toggle_us", seconds * 1e6))
+        peaks.append(("peak_toggle_v", peak))
+    results.extend(peaks)
+    results.append(("vref_peak_v", max(peak for _, peak in peaks)))
     return results
+
+
+def recovery(path, label):
+    """Wake-up time and peak from a record that starts with PD low."""
+    from .peak import peak_after_release
+
+    time, (vref, pd) = wrdata.read(path, 2, minimum_rows=3)
+
+    # refuse a record that starts in power-down, whose first PD fall would be taken
+    if pd[0] >= 0.5 * pd.max():
+        raise MeasureError(f"{label}: PD is high at the start of {path}; "
+                           "the record must start with PD low")
+    try:
+        return wake_time(time, vref, pd), peak_after_release(time, vref, pd)
+    except MeasureError as error:
+        raise MeasureError(f"{label}: {error}") from None
 
 
 def main(argv=None):

@@ -67,14 +67,14 @@ def test_loop_break_moves_only_the_core():
     print("breaking the assembly at VREF")
     text = broken_assembly()
     assert "xcore VREF_CORE VA STOP SBOT VSS core" in text
-    assert "xamp VDDI VSS NBIAS TAP VA START VREF erramp" in text
+    assert "xamp VDDI VSS NBIAS TAP VA START LIFTB WAKE VREF erramp" in text
     assert ".subckt matrim VDD VSS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF VREF_CORE" in text
 
 
 def test_offset_source_sits_at_the_amplifier_input():
     print("adding a forced offset")
     text = offset_assembly(3.5)
-    assert "xamp VDDI VSS NBIAS TAP VA_OFFSET START VREF erramp" in text
+    assert "xamp VDDI VSS NBIAS TAP VA_OFFSET START LIFTB WAKE VREF erramp" in text
     assert "VOFFSET VA_OFFSET VA 3.5m" in text
     assert "xcore VREF VA STOP SBOT VSS core" in text
 
@@ -120,7 +120,7 @@ def test_loop_small_signal_fails_with_mz_off():
 
 
 EXTRACTED = """* erramp, extracted by Magic
-.subckt erramp VDDI VSS NBIAS INM INP START VREF
+.subckt erramp VDDI VSS NBIAS INM INP START LIFTB WAKE VREF
 X4 cz vgz out1 out1 sky130_fd_pr__nfet_01v8_lvt ad=6.38 pd=44.58 as=6.38 ps=44.58 w=22 l=1
 X5 VREF out1 VDDI VDDI sky130_fd_pr__pfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.5
 X7 VDDI out1 VREF VDDI sky130_fd_pr__pfet_01v8 ad=1.45 pd=10.29 as=1.45 ps=10.29 w=10 l=0.5
@@ -133,7 +133,7 @@ X1 VREF VA VDDI VDDI sky130_fd_pr__pfet_01v8 w=10 l=0.5
 .ends core
 """
 
-SCHEMATIC = """.subckt erramp VDDI VSS NBIAS INM INP START VREF
+SCHEMATIC = """.subckt erramp VDDI VSS NBIAS INM INP START LIFTB WAKE VREF
 XM6 VREF OUT1 VDDI VDDI sky130_fd_pr__pfet_01v8 L=0.5 W=120 nf=1 ad='int((nf+1)/2) * W/nf * 0.29'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' mult=1 m=1
 XCC CZ VREF sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1

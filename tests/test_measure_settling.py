@@ -236,3 +236,55 @@ def test_pulses_bad_input_fails(tmp_path, case):
     print(f"{case}: exit {result.returncode}, {result.stderr.strip().splitlines()[-1]}")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def overshooting_record(path, width, delay, peak, final=1.2):
+    """A pulse record whose recovery passes through peak before it settles."""
+    record = pulse_record(path, width, delay, final)
+    data = np.loadtxt(record)
+    time, vref = data[:, 0], data[:, 1]
+    bump_at = PULSE_RISE + width + delay + 8e-6
+    data[:, 1] = vref + (peak - final) * np.exp(-((time - bump_at) / 0.1e-6) ** 2)
+    np.savetxt(record, data)
+    return record
+
+
+def test_pulses_print_each_peak_and_the_highest(tmp_path):
+    records = [f"30={overshooting_record(tmp_path / 'p30.dat', 30e-9, 1e-6, 1.25)}",
+               f"300={overshooting_record(tmp_path / 'p300.dat', 300e-9, 1e-6, 1.31)}"]
+    result = run_pulses(*records)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    print(f"peaks: {values}")
+    assert values["peak_30ns_v"] == pytest.approx(1.25, abs=0.01)
+    assert values["peak_300ns_v"] == pytest.approx(1.31, abs=0.01)
+    assert values["vref_peak_v"] == pytest.approx(1.31, abs=0.01)
+
+
+def test_toggle_counts_towards_the_peak_not_the_slowest_pulse(tmp_path):
+    pulse = pulse_record(tmp_path / "p30.dat", 30e-9, 0.5e-6)
+    toggle = overshooting_record(tmp_path / "toggle.dat", 50e-9, 2.0e-6, 1.4)
+    result = run_pulses(f"30={pulse}", "--toggle", str(toggle))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    print(f"toggle: {values}")
+    assert values["t_wake_us"] == pytest.approx(expected_pulse_us(0.5e-6), abs=0.02)
+    assert values["t_toggle_us"] > values["t_wake_us"]
+    assert values["peak_toggle_v"] == pytest.approx(1.4, abs=0.01)
+    assert values["vref_peak_v"] == pytest.approx(1.4, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["dead", "missing", "starts_in_power_down"])
+def test_bad_toggle_fails(tmp_path, case):
+    good = pulse_record(tmp_path / "good.dat", 100e-9, 1e-6)
+    if case == "dead":
+        toggle = pulse_record(tmp_path / "dead.dat", 50e-9, 1e-6, final=0.3)
+    elif case == "missing":
+        toggle = tmp_path / "absent.dat"
+    else:
+        time = TIME[::10]
+        toggle = write_record(tmp_path / "first.dat", time, vref_exponential(time), pd_falling(time))
+    result = run_pulses(f"100={good}", "--toggle", str(toggle))
+    print(f"{case}: exit {result.returncode}, {result.stderr.strip().splitlines()[-1]}")
+    assert result.returncode != 0
+    assert result.stdout == ""

@@ -72,10 +72,10 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {PBIAS definition diode. W=2
 L=2 at 1 uA at tt 27 C.} 870 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1470 340 0 0 {name=MPDETECT L=4 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1470 340 0 0 {name=MPDETECT L=4 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {Raises DEAD from PBIAS while
 PBIAS is high and NCORE low,
 which holds only while the
@@ -83,7 +83,12 @@ core carries no current.
 Running, PBIAS - NCORE is at
 most 0.33 V (ff_hot), below
 its threshold. Minimum
-width, L=4 against leakage.} 1570 194 0 0 0.2 0.2 {}
+width, L=4 against leakage.
+lvt in its own n-well on PBIAS:
+with the body on VDDI it stayed
+off at ss, -40 C, 1.62 V after a
+short PD pulse, so the core
+stayed dead.} 1570 154 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1470 520 0 0 {name=MNCOPY L=2 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -145,7 +150,6 @@ C {devices/lab_pin.sym} 360 660 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1120 270 0 1 {name=l10 sig_type=std_logic lab=VDDI}
 C {devices/lab_pin.sym} 1180 340 0 1 {name=l11 sig_type=std_logic lab=PDB}
 C {devices/lab_pin.sym} 1490 270 0 1 {name=l12 sig_type=std_logic lab=PBIAS}
-C {devices/lab_pin.sym} 1580 340 0 1 {name=l13 sig_type=std_logic lab=VDDI}
 C {devices/lab_pin.sym} 1950 340 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1940 520 0 1 {name=l15 sig_type=std_logic lab=PDB}
 C {devices/lab_pin.sym} 2600 520 0 1 {name=l16 sig_type=std_logic lab=PD}
@@ -234,7 +238,9 @@ N 1430 340 1430 520 {lab=NCORE}
 N 1430 340 1450 340 {lab=NCORE}
 N 1430 520 1450 520 {lab=NCORE}
 N 1490 270 1490 310 {lab=PBIAS}
-N 1490 340 1580 340 {lab=VDDI}
+N 1490 340 1510 340 {lab=PBIAS}
+N 1510 310 1510 340 {lab=PBIAS}
+N 1490 310 1510 310 {lab=PBIAS}
 N 1490 370 1490 420 {lab=DEAD}
 N 1490 420 1490 490 {lab=DEAD}
 N 1490 520 1510 520 {lab=VSS}

@@ -13,7 +13,7 @@ C {devices/ipin.sym} 760 300 0 1 {name=p6 lab=VA}
 C {devices/iopin.sym} 3060 330 0 1 {name=p7 lab=VREF}
 C {devices/iopin.sym} 3700 380 0 0 {name=p8 lab=TAP}
 C {devices/opin.sym} 2320 250 0 0 {name=p9 lab=START}
-C {devices/opin.sym} 2030 480 0 0 {name=p10 lab=STARTB}
+C {devices/opin.sym} 2030 780 0 0 {name=p10 lab=LIFTB}
 C {devices/opin.sym} 960 400 0 1 {name=p11 lab=WAKE}
 T {Core start-up: START stays high until each Q1 unit carries the current of QR, about a tenth of its own at tt.
 The cell also opens a wake window from PD release and holds a speed-up path from VREF to the tap until the core has settled} -220 -190 0 0 0.4 0.4 {}
@@ -125,9 +125,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 T {NOR of CO and WAKEB: START stays
 high from release until the window
-ends, then follows the comparator.
-STARTB is brought out for the
-amplifier's nulling-gate lift} 1800 40 0 0 0.2 0.2 {}
+ends, then follows the comparator} 1800 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2140 100 0 0 {name=MI2P L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -212,6 +210,39 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 680 360 0 0 {name=CVA model=cap_mim_m3_1 W=27 
 T {about 1.5 pF: slows VA to match
 the lag of the tap path when
 the loop takes over} 700 410 0 0 0.2 0.2 {}
+T {lift driver} 1560 640 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1740 720 0 0 {name=MLP1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1980 720 0 0 {name=MLP2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 840 0 0 {name=MLN1 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 920 0 0 {name=MLN2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+T {NAND of CO and WAKE: LIFTB falls only
+once the window has closed and while
+the comparator still holds START, so MZ
+is lifted for the ramp and never while
+the amplifier holds OUT1 at VDDI} 1990 830 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2040 670 0 1 {name=l20 sig_type=std_logic lab=VDDI}
+C {devices/lab_pin.sym} 1920 720 0 0 {name=l21 sig_type=std_logic lab=WAKE}
+C {devices/lab_pin.sym} 1680 920 0 0 {name=l22 sig_type=std_logic lab=WAKE}
+C {devices/lab_pin.sym} 1800 840 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1800 980 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {devices/lab_wire.sym} 1760 880 0 0 {name=l25 sig_type=std_logic lab=LX}
+C {devices/lab_wire.sym} 2000 300 0 0 {name=l26 sig_type=std_logic lab=STARTB}
 C {devices/lab_wire.sym} 110 300 0 0 {name=l1 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 360 300 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 300 0 0 {name=l3 sig_type=std_logic lab=VSS}
@@ -352,8 +383,6 @@ N 1880 430 1900 430 {lab=VSS}
 N 1880 430 1880 600 {lab=VSS}
 N 1700 300 2000 300 {lab=STARTB}
 N 2000 300 2080 300 {lab=STARTB}
-N 2000 300 2000 480 {lab=STARTB}
-N 2000 480 2030 480 {lab=STARTB}
 N 2080 100 2120 100 {lab=STARTB}
 N 2080 100 2080 300 {lab=STARTB}
 N 2080 300 2080 400 {lab=STARTB}
@@ -480,3 +509,33 @@ N 2300 600 2520 600 {lab=VSS}
 N 2520 600 2640 600 {lab=VSS}
 N 2640 600 2780 600 {lab=VSS}
 N 2780 600 2940 600 {lab=VSS}
+N 1760 670 2000 670 {lab=VDDI}
+N 2000 670 2040 670 {lab=VDDI}
+N 1760 670 1760 690 {lab=VDDI}
+N 2000 670 2000 690 {lab=VDDI}
+N 1760 720 1780 720 {lab=VDDI}
+N 1780 690 1780 720 {lab=VDDI}
+N 1760 690 1780 690 {lab=VDDI}
+N 2000 720 2020 720 {lab=VDDI}
+N 2020 690 2020 720 {lab=VDDI}
+N 2000 690 2020 690 {lab=VDDI}
+N 1760 750 1760 780 {lab=LIFTB}
+N 2000 750 2000 780 {lab=LIFTB}
+N 1760 780 2000 780 {lab=LIFTB}
+N 2000 780 2030 780 {lab=LIFTB}
+N 1760 780 1760 810 {lab=LIFTB}
+N 1760 840 1800 840 {lab=VSS}
+N 1760 870 1760 880 {lab=LX}
+N 1760 880 1760 890 {lab=LX}
+N 1760 920 1780 920 {lab=VSS}
+N 1780 920 1780 950 {lab=VSS}
+N 1760 950 1780 950 {lab=VSS}
+N 1760 950 1760 980 {lab=VSS}
+N 1760 980 1800 980 {lab=VSS}
+N 1600 400 1600 720 {lab=CO}
+N 1600 720 1660 720 {lab=CO}
+N 1660 720 1720 720 {lab=CO}
+N 1660 720 1660 840 {lab=CO}
+N 1660 840 1720 840 {lab=CO}
+N 1920 720 1960 720 {lab=WAKE}
+N 1680 920 1720 920 {lab=WAKE}
