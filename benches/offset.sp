@@ -8,7 +8,7 @@ IN vddi nbias 1u
 XDN nbias nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * VA level on the positive input, output fed back to the tap input
-* START low, STARTB and WAKE high, as in normal running
+* START low, LIFTB and WAKE high, as in normal running
 VINP inp 0 0.72
 xamp vddi 0 nbias vref inp 0 vddi vddi vref erramp
 

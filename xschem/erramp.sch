@@ -10,8 +10,8 @@ C {devices/ipin.sym} 200 570 0 0 {name=p3 lab=NBIAS}
 C {devices/ipin.sym} 200 400 0 0 {name=p5 lab=INM}
 C {devices/ipin.sym} 720 400 0 1 {name=p6 lab=INP}
 C {devices/ipin.sym} 880 400 0 0 {name=p7 lab=START}
-C {devices/ipin.sym} 2200 260 0 0 {name=p9 lab=STARTB}
-C {devices/ipin.sym} 720 90 0 0 {name=p10 lab=WAKE}
+C {devices/ipin.sym} 2200 260 0 0 {name=p9 lab=LIFTB}
+C {devices/ipin.sym} 780 90 0 0 {name=p10 lab=WAKE}
 C {devices/opin.sym} 2820 300 0 0 {name=p8 lab=VREF}
 T {Error amplifier: two-stage Miller, lvt input pair, MZ nulling device with replica bias} -100 -130 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 90 0 1 {name=M3 L=10 W=10 nf=1 mult=1
@@ -65,9 +65,9 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-T {3 uA while START is high: pulls
-OUT1 down against MPRE's end and
-M6 brings VREF up within 2.5 us} 1070 590 0 0 0.2 0.2 {}
+T {3 uA pulls OUT1 down for the
+START ramp, so M6 brings VREF up
+at about 1.6 V/us through Cc} 1070 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 300 0 0 {name=M14 L=0.42 W=11.2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -141,26 +141,37 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 T {4 uA sink keeps M6
 in its loop at light load} 2790 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 780 90 0 0 {name=MPRE L=0.5 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 840 90 0 0 {name=MPRE L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 T {holds OUT1 at VDDI, so M6 off,
 until the wake window closes:
-VREF does not jump at release} 830 30 0 0 0.2 0.2 {}
+VREF does not jump at release} 890 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2260 260 0 0 {name=MLIFT L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
-T {lifts VGZ to VDDI while START is
-high: MZ conducts, so Cc holds
-OUT1 and bounds the VREF ramp} 2350 200 0 0 0.2 0.2 {}
+T {lifts VGZ to VDDI for the START
+ramp (LIFTB low): MZ conducts, so
+Cc holds OUT1 and bounds the ramp} 2350 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 485 0 0 {name=MWK L=0.5 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+T {open only once the wake window
+has closed, so MPRE alone holds OUT1
+while it is open} 1070 480 0 0 0.2 0.2 {}
+C {devices/lab_wire.sym} 980 443 0 0 {name=l18 sig_type=std_logic lab=NW}
+C {devices/lab_pin.sym} 900 485 0 0 {name=l16 sig_type=std_logic lab=WAKE}
+C {devices/lab_pin.sym} 1020 485 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 400 180 0 0 {name=l1 sig_type=std_logic lab=N1}
 C {devices/lab_wire.sym} 400 480 0 0 {name=l2 sig_type=std_logic lab=TAIL}
 C {devices/lab_wire.sym} 860 180 0 0 {name=l3 sig_type=std_logic lab=OUT1}
-C {devices/lab_wire.sym} 980 485 0 0 {name=l4 sig_type=std_logic lab=NS}
+C {devices/lab_wire.sym} 980 515 0 0 {name=l4 sig_type=std_logic lab=NS}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l5 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 900 570 0 0 {name=l6 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 1390 240 0 1 {name=l7 sig_type=std_logic lab=VDDI}
@@ -207,21 +218,23 @@ N 660 400 720 400 {lab=INP}
 N 200 570 420 570 {lab=NBIAS}
 N -100 0 300 0 {lab=VDDI}
 N 300 0 620 0 {lab=VDDI}
-N 620 0 800 0 {lab=VDDI}
-N 800 0 2700 0 {lab=VDDI}
+N 620 0 860 0 {lab=VDDI}
+N 860 0 2700 0 {lab=VDDI}
 N -100 660 460 660 {lab=VSS}
 N 460 660 980 660 {lab=VSS}
 N 980 660 1340 660 {lab=VSS}
 N 1340 660 1960 660 {lab=VSS}
 N 1960 660 2700 660 {lab=VSS}
-N 620 180 800 180 {lab=OUT1}
-N 800 180 980 180 {lab=OUT1}
+N 620 180 860 180 {lab=OUT1}
+N 860 180 980 180 {lab=OUT1}
 N 980 180 1280 180 {lab=OUT1}
 N 1280 180 1900 180 {lab=OUT1}
 N 1900 180 2340 180 {lab=OUT1}
 N 2340 180 2620 180 {lab=OUT1}
 N 980 180 980 370 {lab=OUT1}
-N 980 430 980 540 {lab=NS}
+N 980 430 980 443 {lab=NW}
+N 980 443 980 455 {lab=NW}
+N 980 515 980 540 {lab=NS}
 N 980 400 1020 400 {lab=VSS}
 N 880 400 940 400 {lab=START}
 N 980 570 1000 570 {lab=VSS}
@@ -301,17 +314,19 @@ N 2700 300 2700 520 {lab=VREF}
 N 2700 520 2700 540 {lab=VREF}
 N 2700 300 2820 300 {lab=VREF}
 N 2620 570 2660 570 {lab=NBIAS}
-N 800 0 800 60 {lab=VDDI}
-N 800 60 820 60 {lab=VDDI}
-N 820 60 820 90 {lab=VDDI}
-N 800 120 800 180 {lab=OUT1}
-N 720 90 760 90 {lab=WAKE}
+N 860 0 860 60 {lab=VDDI}
+N 860 60 880 60 {lab=VDDI}
+N 880 60 880 90 {lab=VDDI}
+N 860 120 860 180 {lab=OUT1}
+N 780 90 820 90 {lab=WAKE}
 N 2280 290 2280 370 {lab=VGZ}
-N 2200 260 2240 260 {lab=STARTB}
+N 2200 260 2240 260 {lab=LIFTB}
 N 2280 230 2300 230 {lab=VDDI}
 N 2300 230 2300 260 {lab=VDDI}
 N 2280 210 2280 230 {lab=VDDI}
 N 2280 210 2330 210 {lab=VDDI}
 C {devices/lab_pin.sym} 2330 210 0 1 {name=l15 sig_type=std_logic lab=VDDI}
-N 800 90 820 90 {lab=VDDI}
+N 860 90 880 90 {lab=VDDI}
 N 2280 260 2300 260 {lab=VDDI}
+N 900 485 940 485 {lab=WAKE}
+N 980 485 1020 485 {lab=VSS}

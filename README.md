@@ -13,23 +13,28 @@ The error amplifier's output is the reference. It drives two resistor branches i
         | pull-down               |            |
         +-----+-------------------+            |
               | VDDI                           |
-     +--------+---------+------------------+   |
-     |                  |                  |   |
- +---+----+  NBIAS  +---+-------+  START   |   |
- |  bias  +-------->| corestart +------+   |   |
- | beta   |  PBIAS  +-----^-----+      |   |   |
- | mult.  +-------+       | VA         v   |   |
- +--------+       |  +----+------------+---+-+ |
-                  +->| erramp: lvt pair, M6, | |
-                     | Cc + MZ, MZ replica   +-+--------------> VREF
-                     +---^-----------^-------+ |         |
-                    INP  | VA    INM | TAP     |       10 pF
-                     +---+--------+  |  +------+------+ (external)
-                     | core: RA,  |  +--+ ladder: 32  |
-                     | RT, RS, RB,+-----+ taps across |
-                     | RP, Q1 (3),| STOP| RS, lvt     |
-                     | Q2 (24)    | SBOT| switch tree |
-                     +------------+     +--## Results
+     +--------+---------+-----------------+    |
+     |                  |                 |    |
+ +---+----+  NBIAS  +---+-------+         |    |
+ |  bias  +-------->| corestart | START,  |    |
+ | beta   |  PBIAS  | wake      | LIFTB,  |    |
+ | mult.  +-------->| window    | WAKE    |    |
+ +---+----+         +--^----^---+--+      |    |
+     | NBIAS           |VA  |TAP   |      |    |
+     |              +--+----+------v------+--+ |
+     +------------->| erramp: lvt pair, M6,  | |
+                    | Cc + MZ, MZ replica    +-+-------------> VREF
+                    +---^------------^-------+ |          |
+                   INP  | VA     INM | TAP     |        10 pF
+                    +---+--------+   |  +------+------+ (external)
+                    | core: RA,  |   +--+ ladder: 32  |
+                    | RT, RS, RB,+------+ taps across |
+                    | RP, Q1 (3),| STOP | RS, lvt     |
+                    | Q2 (24)    | SBOT | switch tree |
+                    +------------+      +-------------+
+```
+
+## Results
 
 The datasheet for a designer who integrates the macro is `doc/datasheet.md`. All figures below are from one `signoff run signoff/matrim.toml` on commit b5a0c4e (run on 2026-12-25), planted faults included. The error amplifier is simulated from Magic's extraction of its layout (capacitance only) in every bench, and the other five blocks from their schematics. The rows hold at the three corners of the specification (tt, ss_cold, ff_hot) and at three project corners taken from the crossings: ss_cold_lowrc (ss, -40 C, 1.62 V, low resistors and capacitors), sf and fs (27 C, 1.8 V). That run took 6 min 45 s of wall time on 8 cores and 46 min 27 s of CPU time (user and system, from `time`).
 
@@ -80,7 +85,6 @@ CI (`.ci/run` on a fresh clone of 2374f50 with an empty HOME) took 6 min 55 s of
 
 The model (`model/`) solves the core's equations, the same ones that the production trim uses in `trim/core.py`, with parameters that its bench (`benches/model.py`) takes from block simulations at the corner through signoff: the PNP unit's VBE at seven currents and every tempco temperature (fitted at each temperature as VBE(5 uA) + n VT ln(I/5 uA) + c ln²(I/5 uA) + rE I), every core and ladder resistor at every temperature, the amplifier's offset, DC gain and input noise from the amplifier alone with its bias and power cells, and the core's noise at the amplifier's input from .noise. It then runs the production trim on its own part and compares its VREF at the chosen code with the transistors' (model_agreement). It puts back the res_xhigh_po body's temperature law from the kit's model file, which ngspice drops, and prints that silicon tempco beside the ngspice one, and it adds the bodies' thermal noise from its own network equations. `make records` draws 400 model parts a corner from the mismatch spread of the blocks, runs the production trim on them, and writes `doc/records.md`, with ten transistor samples beside them and the noise spectrum. `make plots` draws the datasheet's curves from the last signoff run and the records; the committed curves come from the signoff run on b5a0c4e and `make records` on f4b876d.
 
-c/crossings.md`.
 
 ## Using it
 

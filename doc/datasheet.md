@@ -145,7 +145,13 @@ The procedure reads the resistor values and the PNP unit counts of the core and 
 
 ## Power-down and wake-up
 
-With PD high, the header opens VDDI from VDD, the bias lines are pulled to their off rails and VREF is pulled to VSS, so every wake-up starts from the same state. When PD falls, the header restores VDDI, the beta multiplier starts through its level-sensitive injector, and corestart raises START, which pulls the amplifier's first stage low so that M6 charges VREF. START falls once each Q1 unit carries the current of the start-up reference PNP, and the loop then settles. The same sequence runs after a PD pulse of any length from the running state, after a supply ramp from 0 V and after a supply dip from the running state, with PD low throughout.
+With PD high, the header opens VDDI from VDD, the bias lines are pulled to their off rails and VREF is pulled to VSS. When PD falls, the header restores VDDI and the beta multiplier starts through its level-sensitive injector. The wake-up then runs in three steps, each started by the core's own state:
+
+1. A wake window opens at release. A copy of the bias current charges a MOS capacitor (WAKE), which takes about 0.2 us at tt once the bias runs. While WAKE is low, START is held high and the amplifier holds OUT1 at VDDI, so M6 stays off while the bias lines and the start-up comparator's reference come up.
+2. When the window closes, START pulls OUT1 down through a 3 uA sink, and M6 ramps VREF at about 1.6 V/us. MZ's gate is lifted for this ramp, so Cc holds OUT1, and a 1.3 pF capacitor couples the ramp into the tap so that the tap does not lag VA. START falls once VA passes the comparator's reference, and the loop takes over.
+3. About 0.7 us after START falls (at tt) the speed-up capacitor is switched out, and the loop's small-signal design is the one in the table.
+
+Each step is reset by PD, so a PD pulse of any length, from the running state or inside the window, starts the sequence again from step 1. The pulse bench checks pulses of 30, 100 and 300 ns from the running state and a 50 ns pulse 0.15 us after a release. The same sequence runs after a supply ramp from 0 V and after a supply dip from the running state, with PD low throughout.
 
 ## What is not covered
 

@@ -77,5 +77,25 @@ With three and 24 PNP units, trim_prediction rose from 0.19 to 0.43 mV at ss_col
 ## Start-up margin at ss_cold after the PNP change
 With Q1 at a third of its old current density, VA - VR of the start-up comparator fell to 13.2 mV at ss_cold, and to 7.5 mV on one of the ten samples there (signoff run on 0c99c84), which is about five times the comparator's offset. The reference PNP's current went from 0.21 to 0.15 uA (MR at W = 0.42, L = 2.8), which gives 20.0 mV at ss_cold and at least 14.4 mV on the ten samples. Its slower charge made the slowest cold sample wake in 3.73 us instead of 3.65 us (signoff run on b5a0c4e).
 
-## Open: VREF overshoots at wake-up
-The wake bench meets its row (1.01 to 1.39 us in the signoff run on 4649989), but in that run's wake transients VREF rises to 1.77 V at tt, 1.59 V at ss_cold and 1.92 V at ff_hot before it settles. A transient at tt with the inner nodes saved shows two fast rises. In power-down VDDI is at 0 V and so is OUT1, the gate of M6. When the header restores VDDI, OUT1 is coupled up to only about 0.5 V, so M6 charges VREF to 0.6 V within 50 ns and pulls VDDI down to 1.59 V. Later, once the PNPs conduct and VA exceeds the tap, the input pair and START pull OUT1 down to 0.38 V, and VREF goes from 0.85 to 1.55 V in about 20 ns, far faster than the 7 V/us that the Miller path through MZ and Cc should allow. In that rise M6 draws about 400 uA, VDDI sags by 0.19 V across the header, VGZ falls with VDDI, and MZ saturates at a few microamps, so Cc cannot hold OUT1. Two trials left the peak unchanged: anti-parallel diodes across MZ, and a PMOS that held OUT1 at VDDI until the bias lines ran (the bias lines come up within 10 ns, so it let go at once). Two more trials limited M6's current (wake and psrr benches at tt, ss_cold and ff_hot on scratch copies of the amplifier, not kept). A series PMOS on M6 biased from the bias lines, with a replica limiter, held the peak to 1.24 V at tt and 1.46 V at ff_hot, but cost PSRR (26.7 dB at ss_cold) and slowed wake at ss_cold to 3.92 us. A limiter switched by START, with its gate pulled from PBIAS, gave peaks of 1.28, 1.21 and 1.65 V at tt, ss_cold and ff_hot, but wake took 4.0 to 4.6 us, because OUT1 winds down while M6 is limited and must recover afterwards. MZ in weak inversion passes at most about a tenth of M6's current, which is less than the Cc/CL share that slewing needs, so the Miller hold breaks in any fast rise. A fifth trial added a capacitor from VREF to the tap, so that the tap follows VREF during the ramp and the pair lets go before VREF passes 1.2 V (wake, loop and psrr benches at tt, ss_cold and ff_hot on the schematic, with the capacitor in the assembly, scratch copies on 391ce13 not kept). With 0.7 pF, Cc at 1.5 pF and MZ at W = 31 um, the peaks were 1.20, 1.27 and 1.21 V, wake 2.2 to 2.6 us and the phase margin 78 to 81 deg, but the zero sat at 1.7 to 1.9 times the output pole. With MZ narrowed to W = 17.7 um to put the zero back on the pole, the peaks rose to 1.35 to 1.42 V and wake at ss_cold took 4.2 us, because a weaker MZ passes less of the slewing current. With Cc kept at 1.9 pF, 0.7 pF gave peaks of 1.25 to 1.37 V and 4.9 us at ss_cold. The capacitor works on the peak; the next step is an MZ that is strong in large signal and still tracks gm6 in small signal. The peak stays open in `signoff/pending` with its best figure.
+## VREF overshoots at wake-up
+The wake bench meets its row (1.01 to 1.39 us in the signoff run on 4649989), but in that run's wake transients VREF rises to 1.77 V at tt, 1.59 V at ss_cold and 1.92 V at ff_hot before it settles. A transient at tt with the inner nodes saved shows two fast rises. In power-down VDDI is at 0 V and so is OUT1, the gate of M6. When the header restores VDDI, OUT1 is coupled up to only about 0.5 V, so M6 charges VREF to 0.6 V within 50 ns and pulls VDDI down to 1.59 V. Later, once the PNPs conduct and VA exceeds the tap, the input pair and START pull OUT1 down to 0.38 V, and VREF goes from 0.85 to 1.55 V in about 20 ns, far faster than the 7 V/us that the Miller path through MZ and Cc should allow. In that rise M6 draws about 400 uA, VDDI sags by 0.19 V across the header, VGZ falls with VDDI, and MZ saturates at a few microamps, so Cc cannot hold OUT1. Two trials left the peak unchanged: anti-parallel diodes across MZ, and a PMOS that held OUT1 at VDDI until the bias lines ran (the bias lines come up within 10 ns, so it let go at once). Two more trials limited M6's current (wake and psrr benches at tt, ss_cold and ff_hot on scratch copies of the amplifier, not kept). A series PMOS on M6 biased from the bias lines, with a replica limiter, held the peak to 1.24 V at tt and 1.46 V at ff_hot, but cost PSRR (26.7 dB at ss_cold) and slowed wake at ss_cold to 3.92 us. A limiter switched by START, with its gate pulled from PBIAS, gave peaks of 1.28, 1.21 and 1.65 V at tt, ss_cold and ff_hot, but wake took 4.0 to 4.6 us, because OUT1 winds down while M6 is limited and must recover afterwards. MZ in weak inversion passes at most about a tenth of M6's current, which is less than the Cc/CL share that slewing needs, so the Miller hold breaks in any fast rise. A fifth trial added a capacitor from VREF to the tap, so that the tap follows VREF during the ramp and the pair lets go before VREF passes 1.2 V (wake, loop and psrr benches at tt, ss_cold and ff_hot on the schematic, with the capacitor in the assembly, scratch copies on 391ce13 not kept). With 0.7 pF, Cc at 1.5 pF and MZ at W = 31 um, the peaks were 1.20, 1.27 and 1.21 V, wake 2.2 to 2.6 us and the phase margin 78 to 81 deg, but the zero sat at 1.7 to 1.9 times the output pole. With MZ narrowed to W = 17.7 um to put the zero back on the pole, the peaks rose to 1.35 to 1.42 V and wake at ss_cold took 4.2 us, because a weaker MZ passes less of the slewing current. With Cc kept at 1.9 pF, 0.7 pF gave peaks of 1.25 to 1.37 V and 4.9 us at ss_cold. The capacitor works on the peak; the next step is an MZ that is strong in large signal and still tracks gm6 in small signal.
+
+A transient at tt on the extracted amplifier with VA, TAP, OUT1, CZ and START saved then showed the second cause plainly. From 0.20 to 0.35 us after release VREF climbed from 0.83 to 1.6 V at about 6 V/us while VA - TAP stayed near +0.1 V, because the tap lags VA (24 PNP units and the ladder's Thevenin resistance into M1's 288 um2 gate, against three units on VA), so the pair saw balance only near 1.6 V. Further trials, each on a scratch copy of the assembly with the wake and loop benches at tt, ss_cold, ss_cold_lowrc, ff_hot, sf and fs and no samples:
+
+1. A capacitor from VA to VSS, to match the two inputs' time constants: 1.5 pF held the peak to 1.198 to 1.206 V except 1.358 V at ff_hot; 2 pF held ff_hot to 1.256 V but wake at ss_cold took 4.63 us, because the slower VA delays the start-up comparator and the amplifier then fights START.
+2. MZ's gate lifted to VDDI while START is high, alone: 1.38 to 1.56 V. With 1 pF on VA as well: 1.20 to 1.25 V, but 1.344 V at ff_hot.
+3. A series resistor into INP of 20, 40 or 80 kohm: ff_hot 1.56, 1.38 and 1.195 V, but about 1.55 V when cold. 40 kohm with 1.5 pF held every corner to 1.211 V but added 0.26 uV/rtHz of noise; the capacitor after the resistor delayed START to 4.8 to 7.4 us.
+4. OUT1 preset to VDDI until START falls: at most 1.208 V, but wake took up to 4.5 us.
+5. A faster START release without the MZ lift: 1.57 to 1.74 V. The speed-up capacitor from VREF to the tap alone (1 pF): 1.20 to 1.38 V.
+6. The combination kept: a wake window in corestart (WAKE, charged from a PBIAS copy into a MOS capacitor and cleared by PD) that holds START high and OUT1 at VDDI (MPRE) until the bias lines exist, MZ's gate lifted while START holds the ramp, a 1.3 pF speed-up path from VREF to the tap switched out about 0.7 us after START falls (the settle delay), 1.5 pF on VA, M9 at 3 uA and a 3.6 uA comparator tail. With the speed-up capacitor at 1.1 pF and M9 at 2 uA the ten samples at ss_cold held the peak to 1.245 V but one woke in 4.08 us, so the capacitor went to 1.3 pF and M9 to 3 uA.
+
+With the design kept, the same tt transient shows the cause gone: VREF stays below 0.05 V for the first 20 ns, the tap follows VA through the speed-up path during the ramp, and START falls with VREF near 1.1 V. The peaks are at most 1.21 V over the six corners, and wake takes 1.86 to 2.78 us (schematic, wake bench on c1c9db2).
+
+## START fell just after release
+At tt START fell for about 80 ns right after release and then rose again, because VA was coupled up to 0.4 to 0.5 V before VR was biased, and the comparator read VA above VR. A core that stayed at a false point with VA coupled high would have been released. START is now the NOR of the comparator's output and the inverted wake window, so it stays asserted until the bias lines have charged the window capacitor. The wake bench counts START's falling edges, and every corner reads exactly one.
+
+## Core dead after a 30 ns PD pulse at the cold low-supply corner
+With the wake window in place, 3 of 10 mismatch samples at ss, -40 C, 1.62 V with low passives stayed dead after a 30 ns PD pulse from the running state (pulse bench, schematic): VREF ended at 0.16 to 0.30 V. During the pulse VDDI fell to 0.52 V and the bias cell's DEAD node was coupled to -0.37 V. After release NCORE sat at 0.09 V and PBIAS at only 1.06 to 1.08 V, so the detector pfet, with its body on VDDI, saw 0.5 V of back bias and stayed off; DEAD crept up at about 0.03 V/us. An NMOS that held DEAD at VSS in power-down stopped the negative swing, but DEAD still rose only to 0.5 V within 11 us. A capacitor from PDB into DEAD restarted every sample, but the early restart let VREF rise to 1.56 V after the pulse. The detector is now an lvt pfet in its own n-well with its body on PBIAS: the three samples restart within 70 ns, and in running DEAD sits at 12 mV at ff_hot, far below MNINJECT's threshold. The 20 samples at ss_cold and ss_cold_lowrc all recover.
+
+## Overshoot after a short PD pulse
+With the bias restarting at once, VREF rose to 1.32 V after a 30 ns pulse at ss_cold_lowrc nominal, and to 1.37 to 1.43 V on three samples. In the pulse VREF is pulled to 0 V and VDDI falls to 0.52 V, which couples OUT1 to -0.37 V, so M6 charges VREF to 0.8 V within 40 ns of release. Once the bias ran, 70 ns after release, the START pull-down and the input pair pulled OUT1 down against MPRE while the window was still open, and VREF went from 0.85 to 1.35 V in 80 ns. A wider MPRE (W = 4 and 10 um) did not help, because its VSG is near threshold while VDDI recovers. The START pull-down now conducts only once the window has closed (MWK, gate on WAKE, in series with M8), and MZ is lifted only then (LIFTB is the NAND of the comparator output and WAKE). The peak after 30, 100 and 300 ns pulses and after a 50 ns toggle inside the window is at most 1.224 V over the six corners, and at most 1.256 V on the ten samples at ss_cold_lowrc (pulse bench, schematic, c1c9db2).
