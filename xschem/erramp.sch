@@ -20,11 +20,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
 T {lvt in strong inversion, L=10 for a small
-offset and little 1/f noise. W=10 lowers VSG3,
-so N1 stays 0.2 V above TAIL at ss, -40 C,
-1.62 V even with the bias current 45 % high.
-M6 lifts OUT1 by about as much, so N1 - OUT1
-keeps its course over temperature} 210 -10 0 1 0.2 0.2 {}
+offset and little 1/f noise, W=10 for a low
+VSG3: N1 stays 0.2 V above TAIL at ss, -40 C,
+1.62 V with low R and C, OUT1 0.21 V above it.
+N1 - OUT1 is 0.07 V there and moves little
+over temperature (offset bench)} 210 -20 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 90 0 0 {name=M4 L=10 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -68,7 +68,7 @@ model=nfet_01v8 spiceprefix=X}
 T {3 uA pulls OUT1 down for the
 START ramp, so M6 brings VREF up
 at about 1.6 V/us through Cc} 1070 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1320 300 0 0 {name=M14 L=0.42 W=11.2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1320 300 0 0 {name=M14 L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -81,7 +81,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 T {diode for the M6 copy} 1420 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1620 300 0 0 {name=M10 L=0.42 W=11.2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1620 300 0 0 {name=M10 L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -89,7 +89,7 @@ model=pfet_01v8 spiceprefix=X}
 T {copy of M6 at its
 current density
 X sits at OUT1 level} 1730 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1940 300 0 0 {name=M12 L=0.42 W=11.2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1940 300 0 0 {name=M12 L=0.5 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -124,16 +124,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 490 0 0 {name=CC model=cap_mim_m3_1 W=31 
 T {about 1.9 pF, top plate on CZ
 crossover near 0.45 MHz, below the
 tap pole at ss with low resistors} 2460 465 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2680 90 0 0 {name=M6 L=0.42 W=168 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2680 90 0 0 {name=M6 L=0.5 W=120 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 T {15 uA (10 uA core, 4 uA M7)
-W/L=400 at L=0.42 lowers VSG6 by 40 to
-50 mV, so OUT1 rises with N1 and M2 keeps
-0.2 V at ss_cold_lowrc; a shorter L puts
-DIBL in the replica copies and spreads z/p2} 2790 60 0 0 0.2 0.2 {}
+wide and short for a low VSG6,
+so OUT1 leaves M2 room at ss_cold.
+L stays 0.5: at 0.42 the copies' DIBL
+puts z/p2 at 0.58 at ff, 105 C, high R, C} 2790 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2680 570 0 0 {name=M7 L=2 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
