@@ -2,17 +2,18 @@
 
 # Generate every device before any unit change: under microns the generator draws undersized contacts
 set pair_unit [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 12 l 6 nf 1 guard 1 topc 1 botc 0 viagb 100]
-set mirror_unit [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 3 l 10 nf 1 guard 1 topc 0 botc 1 viagt 100]
+set mirror_unit [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 5 l 10 nf 1 guard 1 topc 0 botc 1 viagt 100]
 set m6_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 10 l 0.5 nf 12 guard 1 topc 0 botc 1 viagt 100]
 set copy_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 8 l 0.5 nf 1 guard 1 topc 0 botc 1 viagt 100]
 set m5_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 12 l 2 nf 1 guard 1 topc 1 botc 0 viagb 100]
 set sink_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 8 l 2 nf 1 guard 1 topc 1 botc 0 viagb 100]
 set m15_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 2 nf 1 guard 1 topc 1 botc 0 viagb 100]
-set m9_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 2 nf 1 guard 1 topc 1 botc 0 viagb 100]
-set m8_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100]
+set m9_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 6 l 2 nf 1 guard 1 topc 1 botc 0 viagb 100]
+set pulldown_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 0.5 nf 1 guard 1 topc 1 botc 0 viagb 100]
 set mz_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 24.3 l 1 nf 1 guard 1 topc 1 botc 0 viagb 100]
 set m11_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 16 l 1 nf 1 guard 1 topc 1 botc 0 viagb 100]
 set cc_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 31 l 31]
+set pullup_cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 1 l 0.5 nf 1 guard 1 topc 0 botc 1 viagt 100]
 
 load erramp
 units microns
@@ -70,6 +71,9 @@ proc right {x l} { expr {$x + $l / 2.0 + 0.145} }
 proc ngate {y w} { expr {$y + $w / 2.0 + 0.12} }
 proc pgate {y w} { expr {$y - $w / 2.0 - 0.14} }
 
+# Centre of a pfet whose tap ring meets the VDDI rail
+proc under_rail {w} { expr {78.74 - $w / 2.0} }
+
 # Strip to the tap ring below an nfet or above a pfet
 proc nring {x y w} {
     rect metal1 [expr {$x - 0.115}] [expr {$y - $w / 2.0 - 0.6}] [expr {$x + 0.115}] [expr {$y - $w / 2.0 - 0.1}]
@@ -105,8 +109,8 @@ proc deepwell {x1 y1 x2 y2} {
 
 # Channel tracks: A between the nfet row and the middle band, B above it
 array set track {
-    NBIAS 15 START 16 NS 17 NRA 18 XA 19 VREFA 20 OUT1A 21 INP 22 INM 23
-    VDDI 59 OUT1 60 N1 61 VREF 62 CZ 63 VGZ 64 X 65 NR 66
+    WAKEA 14 NBIAS 15 START 16 NS 17 NRA 18 XA 19 VREFA 20 OUT1A 21 INP 22 INM 23
+    VDDI 59 OUT1 60 N1 61 VREF 62 CZ 63 VGZ 64 X 65 NR 66 WAKE 67 LIFTB 68
 }
 
 # Input pair: two rows of W = 12 units, ABBA over BAAB, dummies at the ends, in its own deep n-well
@@ -189,9 +193,10 @@ via2 $inp_x $track(INP)
 vwire metal3 $inm_x [expr {$track(INM) - 0.2}] [expr {$pair_y0 + 24.9}] 0.4
 via2 $inm_x $track(INM)
 
-# Mirror: W = 3 units, ABBA with dummies, gates on M3's drains
-set mirror_y 77.24
-set mirror_gate [pgate $mirror_y 3]
+# Mirror: W = 5 units, ABBA with dummies, gates on M3's drains
+set mirror_w 5
+set mirror_y [under_rail $mirror_w]
+set mirror_gate [pgate $mirror_y $mirror_w]
 set mirror_out1_y [expr {$mirror_y + 0.9}]
 set units_of_m3 0
 set units_of_m4 0
@@ -200,18 +205,18 @@ foreach kind {D A B B A D} column {0 1 2 3 4 5} {
     set x [expr {5.8 + 11.6 * $column}]
     set source [left $x 10]
     set drain [right $x 10]
-    pring $source $mirror_y 3
+    pring $source $mirror_y $mirror_w
     switch $kind {
         D {
             place $mirror_unit XDUMMY_MIRROR$dummies $x $mirror_y
             incr dummies
-            pring $drain $mirror_y 3
-            pdiode $x $mirror_y 3 10
+            pring $drain $mirror_y $mirror_w
+            pdiode $x $mirror_y $mirror_w 10
         }
         A {
             place $mirror_unit XM3_$units_of_m3 $x $mirror_y
             incr units_of_m3
-            pdiode $x $mirror_y 3 10
+            pdiode $x $mirror_y $mirror_w 10
         }
         B {
             place $mirror_unit XM4_$units_of_m4 $x $mirror_y
@@ -266,6 +271,19 @@ foreach {name x gate_net drain_net} {XM10 85.45 X {} XM12 89.55 OUT1 VGZ XM14 93
     }
 }
 
+# Pull-ups: MPRE on OUT1 (WAKE), MLIFT on VGZ (LIFTB)
+set pullup_y [under_rail 1]
+foreach {name x drain_net gate_net} {XMPRE 97.75 OUT1 WAKE XMLIFT 101.85 VGZ LIFTB} {
+    place $pullup_cell $name $x $pullup_y
+    pring [left $x 0.5] $pullup_y 1
+    set drain [right $x 0.5]
+    stack $drain $pullup_y
+    vwire metal3 $drain [expr {$track($drain_net) - 0.2}] [expr {$pullup_y + 0.2}] 0.4
+    via2 $drain $track($drain_net)
+    vwire metal1 $x [expr {$track($gate_net) - 0.2}] [pgate $pullup_y 1]
+    via1 $x $track($gate_net)
+}
+
 # Nfet row on the VSS rail
 place $m5_cell XM5 10.0 6.715
 nring [left 10.0 2] 6.715 12
@@ -275,25 +293,33 @@ stack [right 10.0 2] 6.715
 vwire metal3 [right 10.0 2] 6.515 [expr {$tail_y + 0.2}] 0.4
 stack [right 10.0 2] $tail_y
 
-place $m9_cell XM9 15.0 1.715
-nring [left 15.0 2] 1.715 2
-vwire metal1 15.0 [ngate 1.715 2] [expr {$track(NBIAS) + 0.2}]
+place $m9_cell XM9 15.0 3.715
+nring [left 15.0 2] 3.715 6
+vwire metal1 15.0 [ngate 3.715 6] [expr {$track(NBIAS) + 0.2}]
 via1 15.0 $track(NBIAS)
 stack [right 15.0 2] 1.56
 vwire metal3 [right 15.0 2] 1.36 [expr {$track(NS) + 0.2}] 0.4
 via2 [right 15.0 2] $track(NS)
 
-place $m8_cell XM8 19.5 1.215
-vwire metal1 19.5 [ngate 1.215 1] [expr {$track(START) + 0.2}]
-via1 19.5 $track(START)
+# START pull-down: MWK from NS to NW, M8 from NW to OUT1
+place $pulldown_cell XMWK 19.5 1.215
+vwire metal1 19.5 [ngate 1.215 1] [expr {$track(WAKEA) + 0.2}]
+via1 19.5 $track(WAKEA)
 stack [left 19.5 0.5] 1.06
 vwire metal3 [left 19.5 0.5] 0.86 [expr {$track(NS) + 0.2}] 0.4
 via2 [left 19.5 0.5] $track(NS)
-stack [right 19.5 0.5] 1.06
-vwire metal3 [right 19.5 0.5] 0.86 [expr {$track(OUT1A) + 0.2}] 0.4
-via2 [right 19.5 0.5] $track(OUT1A)
+via1 [right 19.5 0.5] 1.06
 
-foreach {name x gate_net drain_net} {XM7 24.0 NBIAS VREFA XM13 29.0 NRA XA} {
+place $pulldown_cell XM8 24.0 1.215
+vwire metal1 24.0 [ngate 1.215 1] [expr {$track(START) + 0.2}]
+via1 24.0 $track(START)
+via1 [left 24.0 0.5] 1.06
+hwire metal2 1.06 [expr {[right 19.5 0.5] - 0.2}] [expr {[left 24.0 0.5] + 0.2}]
+stack [right 24.0 0.5] 1.06
+vwire metal3 [right 24.0 0.5] 0.86 [expr {$track(OUT1A) + 0.2}] 0.4
+via2 [right 24.0 0.5] $track(OUT1A)
+
+foreach {name x gate_net drain_net} {XM7 28.5 NBIAS VREFA XM13 33.5 NRA XA} {
     place $sink_cell $name $x 4.715
     nring [left $x 2] 4.715 8
     vwire metal1 $x [ngate 4.715 8] [expr {$track($gate_net) + 0.2}]
@@ -303,13 +329,13 @@ foreach {name x gate_net drain_net} {XM7 24.0 NBIAS VREFA XM13 29.0 NRA XA} {
     via2 [right $x 2] $track($drain_net)
 }
 
-place $m15_cell XM15 34.0 2.715
-nring [left 34.0 2] 2.715 4
-ndiode 34.0 2.715 4 2
-vwire metal1 34.0 [ngate 2.715 4] [expr {$track(NRA) + 0.2}]
-via1 34.0 $track(NRA)
+place $m15_cell XM15 38.5 2.715
+nring [left 38.5 2] 2.715 4
+ndiode 38.5 2.715 4 2
+vwire metal1 38.5 [ngate 2.715 4] [expr {$track(NRA) + 0.2}]
+via1 38.5 $track(NRA)
 
-hwire metal1 -0.2 7.5 36.5 0.8
+hwire metal1 -0.2 7.5 41.0 0.8
 
 # Nulling device MZ and its replica M11, each in its own deep n-well with the body on its source
 set mz_x 59.0
@@ -344,7 +370,7 @@ vwire metal1 69.7 50.4 59.2
 via1 69.7 $track(VDDI)
 
 # Nets that cross the middle band
-foreach {net x} {VREF 63.5 X 64.7 NR 65.9} {
+foreach {net x} {WAKE 54.6 VREF 63.5 X 64.7 NR 65.9} {
     vwire metal3 $x [expr {$track(${net}A) - 0.2}] [expr {$track($net) + 0.2}] 0.4
     via2 $x $track(${net}A)
     via2 $x $track($net)
@@ -366,16 +392,16 @@ via2 108.67 $track(VREF)
 
 # Channel tracks
 foreach {net x1 x2} {
-    NBIAS -3.0 24.2  START -3.0 19.7  NS 15.9 19.35  NRA 28.8 66.1  XA 29.9 64.9  VREFA 24.9 63.7
-    OUT1A 19.7 51.8  INP -3.0 52.8  INM -3.0 53.8
-    VDDI -2.7 69.9  OUT1 40.4 93.85  N1 17.2 50.8  VREF 63.3 108.87  CZ 59.4 83.0  VGZ 58.8 90.15
-    X 64.5 85.65  NR 65.7 94.25
+    WAKEA -3.0 54.8  NBIAS -3.0 28.7  START -3.0 24.2  NS 15.9 19.35  NRA 33.3 66.1  XA 34.4 64.9
+    VREFA 29.4 63.7  OUT1A 24.2 51.8  INP -3.0 52.8  INM -3.0 53.8
+    VDDI -2.7 69.9  OUT1 40.4 98.34  N1 17.2 50.8  VREF 63.3 108.87  CZ 59.4 83.0  VGZ 58.8 102.44
+    X 64.5 85.65  NR 65.7 94.25  WAKE 54.4 97.95  LIFTB -3.0 102.05
 } {
     hwire metal2 $track($net) $x1 $x2
 }
 
 # VDDI: rail over the pfet rings, down the left edge to its track
-hwire metal1 79.7 -2.65 95.0 0.8
+hwire metal1 79.7 -2.65 103.2 0.8
 vwire metal1 -2.5 58.8 80.1
 via1 -2.5 $track(VDDI)
 
@@ -387,8 +413,10 @@ foreach {name layer x1 y1 x2 y2 use} {
     INM metal2 -3.0 22.85 -2.0 23.15 signal
     INP metal2 -3.0 21.85 -2.0 22.15 signal
     START metal2 -3.0 15.85 -2.0 16.15 signal
+    LIFTB metal2 -3.0 67.85 -2.0 68.15 signal
+    WAKE metal2 -3.0 13.85 -2.0 14.15 signal
     VREF metal2 107.5 61.85 108.87 62.15 signal
-} index {1 2 3 4 5 6 7} {
+} index {1 2 3 4 5 6 7 8 9} {
     box values $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index
@@ -405,6 +433,7 @@ foreach {name layer x1 y1 x2 y2} {
     X metal2 66.0 64.85 67.0 65.15
     NR metal2 67.0 65.85 68.0 66.15
     NS metal2 17.0 16.85 18.0 17.15
+    NW metal2 21.0 0.91 22.0 1.21
 } {
     box values $x1 $y1 $x2 $y2
     label $name c $layer
