@@ -11,15 +11,17 @@ C {devices/ipin.sym} 840 100 0 1 {name=l4 lab=PDB}
 C {devices/opin.sym} 2640 420 0 0 {name=l5 lab=NBIAS}
 C {devices/opin.sym} 1220 420 0 0 {name=l6 lab=PBIAS}
 T {Matrim bias current reference} -460 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 520 0 1 {name=MN1 L=2 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 100 520 0 1 {name=MN1 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {Core diode at 0.25 uA. W=0.5
-L=2 is the unit finger of
+T {Core diode at 0.25 uA. W=1
+L=4 is the unit finger of
 MN2 and MN7, moderate
-inversion.} 50 570 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 340 520 0 0 {name=MN2 L=2 W=4 nf=8 mult=1
+inversion; 4 um2 a unit, so
+that mismatch moves the
+current by a few percent.} 50 570 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 340 520 0 0 {name=MN2 L=4 W=8 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -33,20 +35,21 @@ W=0.35 (about 340 kohm)
 trims the NBIAS and PBIAS
 diodes to 1.00 uA at tt 27
 C.} 480 610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 340 100 0 0 {name=MP3 L=2 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 340 100 0 0 {name=MP3 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {Core diode at 0.25 uA. W=0.5
-L=2 is the unit finger of
-MP4 and MP5.} 450 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 1 {name=MP4 L=2 W=0.5 nf=1 mult=1
+T {Core diode at 0.25 uA. W=1
+L=4 is the unit finger of
+MP4 and MP5, 4 um2 for
+matching.} 450 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 1 {name=MP4 L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {One unit finger, mirrors MP3
 into MN1.} -10 90 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 100 0 0 {name=MP5 L=2 W=2 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2180 100 0 0 {name=MP5 L=4 W=4 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -60,7 +63,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {NBIAS definition diode. W=2
 L=2 at 1 uA at tt 27 C.} 2290 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 520 0 0 {name=MN7 L=2 W=2 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 760 520 0 0 {name=MN7 L=4 W=4 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -89,7 +92,7 @@ with the body on VDDI it stayed
 off at ss, -40 C, 1.62 V after a
 short PD pulse, so the core
 stayed dead.} 1570 154 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1470 520 0 0 {name=MNCOPY L=2 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1470 520 0 0 {name=MNCOPY L=4 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -14,7 +14,7 @@ C {devices/iopin.sym} 3060 330 0 1 {name=p7 lab=VREF}
 C {devices/iopin.sym} 3700 380 0 0 {name=p8 lab=TAP}
 C {devices/opin.sym} 2320 250 0 0 {name=p9 lab=START}
 C {devices/opin.sym} 2030 780 0 0 {name=p10 lab=LIFTB}
-C {devices/opin.sym} 960 400 0 1 {name=p11 lab=WAKE}
+C {devices/opin.sym} 1540 800 0 0 {name=p11 lab=WAKE}
 T {Core start-up: START stays high until each Q1 unit carries the current of QR, about a tenth of its own at tt.
 The cell also opens a wake window from PD release and holds a speed-up path from VREF to the tap until the core has settled} -220 -190 0 0 0.4 0.4 {}
 T {comparator} 0 -60 0 0 0.3 0.3 {}
@@ -74,7 +74,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 T {about 0.05 uA from the bias unit:
-WAKE passes the inverter threshold
+WRAMP passes the inverter threshold
 100 to 200 ns after release at tt,
 later when cold, where the
 comparator is slower too} 1120 272 0 0 0.2 0.2 {}
@@ -90,7 +90,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-T {clears WAKE in power-down
+T {clears WRAMP in power-down
 (PD comes from the VDD domain)} 840 525 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 320 0 0 {name=MWIP L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -206,10 +206,12 @@ with VA. Switched out once SETTLED
 rises, which
 leaves the loop's small-signal
 design unchanged} 3480 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 680 360 0 0 {name=CVA model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
-T {about 1.5 pF: slows VA to match
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 360 0 0 {name=CVA model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
+T {about 1.75 pF: slows VA to match
 the lag of the tap path when
-the loop takes over} 700 410 0 0 0.2 0.2 {}
+the loop takes over, so that
+START lets go before VREF passes
+1.2 V in the fast ramp at low C} 700 410 0 0 0.2 0.2 {}
 T {lift driver} 1560 640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1740 720 0 0 {name=MLP1 L=0.5 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -252,6 +254,7 @@ C {devices/lab_wire.sym} 420 410 0 0 {name=l6 sig_type=std_logic lab=CT}
 C {devices/lab_pin.sym} 940 320 0 0 {name=l7 sig_type=std_logic lab=PBIAS}
 C {devices/lab_pin.sym} 980 260 0 0 {name=l8 sig_type=std_logic lab=VDDI}
 C {devices/lab_wire.sym} 1460 400 0 0 {name=l9 sig_type=std_logic lab=WAKEB}
+C {devices/lab_wire.sym} 960 400 0 0 {name=l23 sig_type=std_logic lab=WRAMP}
 C {devices/lab_pin.sym} 1750 180 0 1 {name=l10 sig_type=std_logic lab=VDDI}
 C {devices/lab_wire.sym} 1700 170 0 0 {name=l11 sig_type=std_logic lab=X1}
 C {devices/lab_pin.sym} 2440 100 0 0 {name=l12 sig_type=std_logic lab=PBIAS}
@@ -262,6 +265,24 @@ C {devices/lab_wire.sym} 3040 180 0 0 {name=l16 sig_type=std_logic lab=SETTLED}
 C {devices/lab_wire.sym} 3480 490 0 0 {name=l17 sig_type=std_logic lab=SU}
 C {devices/lab_pin.sym} 3160 450 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3340 450 0 0 {name=l19 sig_type=std_logic lab=VDDI}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 720 0 0 {name=MWDP L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 880 0 0 {name=MWDN L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+T {WAKE, the window at full swing:
+0 V from release until WRAMP passes
+the threshold, so that MPRE holds OUT1
+at VDDI and MWK stays off through the
+whole window, even while WRAMP is
+still below the threshold of a pfet} 1170 680 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1500 660 0 0 {name=l24 sig_type=std_logic lab=VDDI}
+C {devices/lab_pin.sym} 1500 940 0 0 {name=l25 sig_type=std_logic lab=VSS}
 N -80 100 -20 100 {lab=PBIAS}
 N 20 0 20 70 {lab=VDDI}
 N 20 100 40 100 {lab=VDDI}
@@ -320,12 +341,12 @@ N 1020 290 1040 290 {lab=VDDI}
 N 1380 320 1400 320 {lab=VDDI}
 N 1400 290 1400 320 {lab=VDDI}
 N 1380 290 1400 290 {lab=VDDI}
-N 1020 350 1020 400 {lab=WAKE}
-N 1020 400 1020 450 {lab=WAKE}
-N 960 400 1020 400 {lab=WAKE}
-N 1020 400 1140 400 {lab=WAKE}
-N 1140 400 1320 400 {lab=WAKE}
-N 1140 400 1140 480 {lab=WAKE}
+N 1020 350 1020 400 {lab=WRAMP}
+N 1020 400 1020 450 {lab=WRAMP}
+N 960 400 1020 400 {lab=WRAMP}
+N 1020 400 1140 400 {lab=WRAMP}
+N 1140 400 1320 400 {lab=WRAMP}
+N 1140 400 1140 480 {lab=WRAMP}
 N 940 480 980 480 {lab=PD}
 N 1020 480 1040 480 {lab=VSS}
 N 1040 480 1040 510 {lab=VSS}
@@ -337,10 +358,10 @@ N 1200 480 1200 510 {lab=VSS}
 N 1180 510 1200 510 {lab=VSS}
 N 1180 480 1200 480 {lab=VSS}
 N 1180 510 1180 600 {lab=VSS}
-N 1320 320 1340 320 {lab=WAKE}
-N 1320 320 1320 400 {lab=WAKE}
-N 1320 400 1320 480 {lab=WAKE}
-N 1320 480 1340 480 {lab=WAKE}
+N 1320 320 1340 320 {lab=WRAMP}
+N 1320 320 1320 400 {lab=WRAMP}
+N 1320 400 1320 480 {lab=WRAMP}
+N 1320 480 1340 480 {lab=WRAMP}
 N 1380 350 1380 400 {lab=WAKEB}
 N 1380 400 1380 450 {lab=WAKEB}
 N 1380 480 1400 480 {lab=VSS}
@@ -539,3 +560,16 @@ N 1660 720 1660 840 {lab=CO}
 N 1660 840 1720 840 {lab=CO}
 N 1920 720 1960 720 {lab=WAKE}
 N 1680 920 1720 920 {lab=WAKE}
+N 1460 400 1460 720 {lab=WAKEB}
+N 1460 720 1460 880 {lab=WAKEB}
+N 1500 660 1500 690 {lab=VDDI}
+N 1500 720 1520 720 {lab=VDDI}
+N 1520 690 1520 720 {lab=VDDI}
+N 1500 690 1520 690 {lab=VDDI}
+N 1500 750 1500 800 {lab=WAKE}
+N 1500 800 1500 850 {lab=WAKE}
+N 1500 800 1540 800 {lab=WAKE}
+N 1500 880 1520 880 {lab=VSS}
+N 1520 880 1520 910 {lab=VSS}
+N 1500 910 1520 910 {lab=VSS}
+N 1500 910 1500 940 {lab=VSS}
