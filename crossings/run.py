@@ -1,7 +1,8 @@
 """Crossings of the specification's ranges, run outside CI.
 
 Each block's shortest bench runs once at each crossing corner of
-crossings.toml, and wake and loop run on mismatch samples at ss_cold.
+crossings.toml, and wake and loop run on mismatch samples at ss_cold and
+ss_cold_lowrc, with another seed than CI's.
 The results, failures included, go to doc/crossings.md with the commit.
 """
 
@@ -17,7 +18,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "crossings/crossings.toml"
 CROSSINGS = ("ss_hot_low", "ff_hot_low", "ss_cold_lowrc", "ff_hot_highrc", "sf", "fs")
 BENCHES = ("main", "wake", "loop", "psrr", "pd", "ramp", "trimsweep", "pulse")
-EXTRA = (("ramp_slow", "ff_hot", 0), ("wake", "ss_cold", 30), ("loop", "ss_cold", 30))
+EXTRA = (("ramp_slow", "ff_hot", 0), ("wake", "ss_cold", 30), ("loop", "ss_cold", 30),
+         ("wake", "ss_cold_lowrc", 30), ("loop", "ss_cold_lowrc", 30))
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)\b(.*)$")
 
 

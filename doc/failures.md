@@ -99,3 +99,23 @@ With the wake window in place, 3 of 10 mismatch samples at ss, -40 C, 1.62 V wit
 
 ## Overshoot after a short PD pulse
 With the bias restarting at once, VREF rose to 1.32 V after a 30 ns pulse at ss_cold_lowrc nominal, and to 1.37 to 1.43 V on three samples. In the pulse VREF is pulled to 0 V and VDDI falls to 0.52 V, which couples OUT1 to -0.37 V, so M6 charges VREF to 0.8 V within 40 ns of release. Once the bias ran, 70 ns after release, the START pull-down and the input pair pulled OUT1 down against MPRE while the window was still open, and VREF went from 0.85 to 1.35 V in 80 ns. A wider MPRE (W = 4 and 10 um) did not help, because its VSG is near threshold while VDDI recovers. The START pull-down now conducts only once the window has closed (MWK, gate on WAKE, in series with M8), and MZ is lifted only then (LIFTB is the NAND of the comparator output and WAKE). The peak after 30, 100 and 300 ns pulses and after a 50 ns toggle inside the window is at most 1.224 V over the six corners, and at most 1.256 V on the ten samples at ss_cold_lowrc (pulse bench, schematic, c1c9db2).
+
+## Zero below the band with M6 at L = 0.42 um
+To give M1 and M2 more VDS at ss, -40 C, 1.62 V with low passives, M6 and its copies went to L = 0.42 um, which lifts OUT1. The loop bench on the schematic then put the zero at 0.58 of the output pole at ff, 105 C, 1.98 V with high resistors and capacitors (crossings configuration). M6 and its copies are back at L = 0.5 um, and the headroom comes from the mirror alone (M3 and M4 at W = 10 um, L = 10 um): VDS of M1 0.23 to 0.28 V and of M2 0.21 V at that corner at code 31, with N1 about 0.07 V from OUT1 (loop bench settle points, schematic, on 93e0095).
+
+## Phase margin of one sample at the cold low-supply corner
+With the new mirror, sample 3 at ss, -40 C, 1.62 V with low passives read 55.2 deg on the schematic and 56.7 deg on the extracted amplifier (loop bench, 10 samples, on 65b9d52), where the other samples read 58 to 72 deg. Its input headroom was not the cause: its bias current was 1.63 uA against 1.16 uA nominal (+41 %), from the mismatch of the beta multiplier's 1 um2 devices, so the tail was 12.6 against 8.9 uA, gm1 32 % higher and the crossing at 873 against 680 kHz, where the output pole costs more phase. The beta multiplier's devices (MN1, MN2, MP3, MP4, the copies MP5 and MN7, and MNCOPY) went to four times the area at the same W/L, which halves the current's mismatch; the ten samples there now read 62.1 deg at least (loop bench on the schematic cells with the extracted amplifier, work after 65b9d52).
+
+## Overshoot after a 30 ns PD pulse at ss_cold on the extracted amplifier
+With the new layout, the pulse bench read a peak of 1.261 V after a 30 ns pulse at ss_cold (on 65b9d52). A transient with the inner nodes saved showed OUT1 held at 0.30 to 0.47 V from 80 to 160 ns after release, while VREF rose from 0.86 to 1.26 V. Current probes put 15 uA into M2, which the tap's lag behind VA turned fully on, against 0.3 to 7 uA from MPRE: MPRE's gate was the window ramp itself, which sat at 0.2 to 0.5 V by then, and that left MPRE near the threshold of a cold slow pfet. A wider MPRE alone (W = 2 and 4 um) only brought the peak to 1.248 and 1.235 V. The window now drives MPRE and MWK through a second inverter (WAKE, at full swing; the ramp is WRAMP), so MPRE holds OUT1 at VDDI and MWK stays off for the whole window: the same pulse at ss_cold shows no overshoot at all (1.194 V, the settled value).
+
+## Slow cold samples and overshoot on low-capacitance samples after that change
+Holding OUT1 at VDDI through the window leaves a dead time before the ramp, while the 3 uA START pull-down brings OUT1 down to M6's threshold, so sample 8 at ss_cold woke in 4.02 us. At ss, -40 C, 1.62 V with low passives six of ten samples rose above 1.26 V, up to 1.306 V (wake bench, work after 65b9d52). The ramp's rate is M9's current over Cc: it is fastest with low capacitors and a high bias current, and VA lags VREF by the ramp rate times VA's time constant, so START lets go late; in sample 3 VA was 0.739 V with VREF already at 1.227 V. Trials on scratch copies of the run folders (wake bench, four samples and four corners):
+1. CVA at about 0.75 pF or removed: the low-capacitance peaks rose to 1.36 to 1.47 V.
+2. M9 at W = 8 um: sample 8 at ss_cold woke in 3.57 us, but the low-capacitance peaks rose to 1.33 to 1.40 V; with CVA at 2.4 pF as well, 1.29 to 1.42 V.
+3. CVA at 2 or 2.4 pF: the peaks fell to 1.20 to 1.27 V, but the cold samples woke in 4.4 to 4.9 us. The speed-up capacitor at 1.6 or 2.0 pF in place of 1.3 pF gave peaks of 1.25 to 1.28 V and 4.0 to 4.2 us.
+4. The bias change above (four times the area), which narrows the spread of the ramp's rate: the cold samples woke in 3.50 us at most, and two of ten low-capacitance samples still rose above 1.26 V (1.271 V at most).
+5. That bias change with CVA at 1.75 pF: the six highest low-capacitance samples of trial 4 peak at 1.240 V at most, and its four slowest cold samples wake in 3.69 us at most. This is the design now, and wake_peak_samples holds the peak on ten samples at ss_cold and at the cold low-capacitance corner.
+
+## Amplifier offset on 200 samples
+On 200 samples at tt the extracted amplifier reads 0.569 mV of input offset (1 sigma; mean -0.33 mV), against the 0.5 mV budget, and the schematic 0.483 mV (`signoff sim signoff/erramp.toml offset --corner tt --samples 200`, with and without `--schematic`, on 1744a0a). Netlist copies of the schematic with the devices split as drawn show where the difference comes from: the mirror as two W = 5 um units a side reads 0.552 mV, the pair as four W = 12 um units 0.520 mV, both 0.568 mV, so the kit's mismatch of the units is larger than that of one device of their total area. Tried in netlist copies, 200 samples each: the mirror as W = 10 um units (twice the area), 0.568 mV with a mean of about -0.9 mV; the pair as two W = 24 um units, 0.551 mV; the mirror at W = 20 um, L = 20 um as one device, 0.432 mV; the pair at W = 96 um, L = 12 um as one device, 0.335 mV. The pair sets most of the offset (about 0.40 of the 0.48 mV). The pair at 648 um2 a side, four units of W = 18 um, L = 9 um, with the mirror as drawn, reads 0.447 mV, but its gate loads the tap: the loop bench on that schematic read a phase margin of 51.5 deg and the zero at 1.35 times the output pole at ss_cold_lowrc. The pair was kept at 288 um2, and the 200-sample figure stays open in signoff/pending until the pair and the compensation are redone together.
