@@ -38,6 +38,7 @@ layout-png: build/gds/erramp.gds
 schematic-png:
 	@mkdir -p $(HOME)/.xschem
 	$(PYTHON) xschem/schematic_png.py erramp
+	$(PYTHON) xschem/schematic_png.py corestart
 
 # Regenerate the ladder schematic from its script
 ladder:

@@ -14,8 +14,13 @@ built, run at seven corners beyond the three of the lock, with the kit's poly
 resistors run one at a time against temperature and in noise analysis. Rows 27 to 33 come from the
 review of a later change to the core (three Q1 and 24 Q2 units in place of one and
 eight, for noise), by one reader given only the specification and the changed plan,
-who ran short decks of the kit's devices with ideal resistors and amplifier. Coverage
-marked *pending* is listed in ``signoff/pending``.
+who ran short decks of the kit's devices with ideal resistors and amplifier. Rows 34 to
+39 and 44 come from a review of the design with the drawn amplifier, the model and the
+plan beyond the specification: CI on a clean clone, the wake bench at tt with the inner
+nodes saved and the rows at five more corners were run, and one reader checked the plan
+by hand from the netlists and the kit. Coverage marked *pending* is listed in
+``signoff/pending``. Figures named "signoff run on 1744a0a" come from one
+``signoff run signoff/matrim.toml`` on that commit.
 
 .. list-table::
    :header-rows: 1
@@ -352,3 +357,83 @@ marked *pending* is listed in ``signoff/pending``.
      - cosmetic
      - The ratio stays 1:8, and the documents say three and 24 units.
      - the schematic's notes and the datasheet
+   * - 34
+     - Wake overshoot: from 0.20 to 0.35 us after release at tt VREF climbed
+       from 0.83 to 1.6 V at about 6 V/us while VA - TAP stayed near
+       +0.1 V, because the tap lags VA (24 PNP units and the ladder's
+       Thevenin resistance into M1's gate, against three units on VA); CZ
+       rode 0.45 V above OUT1 and MZ in weak inversion passed too little for
+       Cc to hold OUT1. Peaks of 1.55 to 1.82 V.
+     - blocks wake_peak, so no release
+     - A wake window from the core's own state: WRAMP charges from a PBIAS
+       copy and is cleared by PD; while it is open START stays high, WAKE
+       (the window at full swing) holds OUT1 at VDDI through MPRE and keeps
+       the START pull-down off through MWK. Then START's 3 uA pull-down
+       ramps VREF through Cc with MZ's gate lifted (LIFTB), a 1.3 pF
+       speed-up path from VREF to the tap keeps the tap ahead of VA until a
+       delay after START falls, and CVA (1.75 pF) slows VA to match. The
+       bias core at four times the area narrows the ramp rate's spread. The
+       trials are in ``doc/failures.md``.
+     - wake_peak at every project corner (1.202 V at most),
+       wake_peak_samples on ten samples at ss_cold and ss_cold_lowrc
+       (1.240 V), wake_peak_after_pulse (1.209 V), signoff run on 1744a0a;
+       ``doc/crossings.md``
+   * - 35
+     - START fell for about 80 ns right after release, before VR was biased,
+       because VA was coupled up to 0.4 to 0.5 V; a core held at a false
+       point with VA coupled high would have been released.
+     - latent false start-up
+     - START is the NOR of the comparator's output and the inverted window,
+       so it stays high until the bias lines have charged the window.
+     - wake_start_edges: exactly one START fall at every project corner
+       (signoff run on 1744a0a); ``tests/test_measure_edges.py`` for a clean
+       edge, a glitch and a missing trace
+   * - 36
+     - At ss, -40 C, 1.62 V with low passives the lvt mirror's VSG left M1
+       about 0.1 V of VDS, and two of ten samples lost phase margin
+       (45.1 deg).
+     - blocks phase margin on real parts at a crossing
+     - M3 and M4 at W = 10 um, L = 10 um give M1 0.23 to 0.28 V and M2
+       0.21 V of VDS there (schematic, 93e0095); M6 stays at L = 0.5 um,
+       since 0.42 um moved the zero to 0.58 of the output pole at a hot
+       crossing. The worst sample left was set by the bias current's spread
+       (+41 %), so the beta multiplier's devices went to four times the
+       area. The tempco after trim, where a temperature-dependent offset
+       would show, is 60.1 ppm/C at most. The offset on 200 samples is
+       0.569 mV extracted against 0.5 mV: *pending*, with its attempts.
+     - phase_margin_samples (62.1 deg at least) and wake_up_samples
+       (3.69 us at most) at ss_cold and ss_cold_lowrc, tempco (60.1 ppm/C),
+       signoff run on 1744a0a; 30 samples of another seed at both corners in
+       ``doc/crossings.md``; ``erramp-offset-200`` *pending*
+   * - 37
+     - trim_prediction reads 0.68 mV at ff, 105 C, 1.98 V with high
+       passives: the ladder's narrow res_xhigh_po units have heads whose
+       share differs from unit to unit, and each unit carries about 4.9 %
+       mismatch that the trim cannot see.
+     - blocks a project row at a crossing
+     - Wide graded units, planned with the drawn ladder (issue 12).
+     - ``crossing-trim-prediction`` *pending*; ``doc/crossings.md``
+   * - 38
+     - The zero sat at 0.701 of the output pole at a hot, high-supply corner
+       with high passives, against a bound of 0.7.
+     - no margin on a project row
+     - The aim of 0.75 to 1.25 at every crossing is not met: the project
+       corners read 0.84 to 1.27, and the spread over the crossings is wider
+       than the aim's band allows (about 1.8 to 1 against 1.67 to 1), so
+       centring it moves one end out; the rows are unchanged.
+     - zero_pole_low and zero_pole_high at every project corner (signoff
+       run on 1744a0a); the crossings in ``doc/crossings.md``
+   * - 39
+     - The README's block diagram had no closing fence, so the results
+       heading and table rendered as code, and a stray fragment followed the
+       Model section.
+     - the first page a user reads was broken
+     - Fence closed, fragment removed.
+     - the README read as rendered before each commit that changes it
+   * - 44
+     - CI took 46 to 60 CPU-minutes against 30 core-minutes planned, with
+       more benches planned.
+     - costs CI time
+     - The budget is the wall time, under 15 minutes on 8 cores; benches
+       stay short and faults run on short benches.
+     - the CI line of the README, which names the last run

@@ -36,50 +36,54 @@ The error amplifier's output is the reference. It drives two resistor branches i
 
 ## Results
 
-The datasheet for a designer who integrates the macro is `doc/datasheet.md`. All figures below are from one `signoff run signoff/matrim.toml` on commit b5a0c4e (run on 2026-12-25), planted faults included. The error amplifier is simulated from Magic's extraction of its layout (capacitance only) in every bench, and the other five blocks from their schematics. The rows hold at the three corners of the specification (tt, ss_cold, ff_hot) and at three project corners taken from the crossings: ss_cold_lowrc (ss, -40 C, 1.62 V, low resistors and capacitors), sf and fs (27 C, 1.8 V). That run took 6 min 45 s of wall time on 8 cores and 46 min 27 s of CPU time (user and system, from `time`).
+The datasheet for a designer who integrates the macro is `doc/datasheet.md`. All figures below are from one `signoff run signoff/matrim.toml -j 6` on commit 1744a0a (run on 2026-12-26), planted faults included. The error amplifier is simulated from Magic's extraction of its layout (capacitance only) in every bench, and the other five blocks from their schematics. The rows hold at the three corners of the specification (tt, ss_cold, ff_hot) and at three project corners taken from the crossings: ss_cold_lowrc (ss, -40 C, 1.62 V, low resistors and capacitors), sf and fs (27 C, 1.8 V). That run took 12 min 40 s of wall time on 6 cores and 72 min 23 s of CPU time (user and system, from GNU `time`); its only failure was the pending entry for wake_peak, which the row now meets, and that entry was then removed.
 
 | Row | Limit | Figure | Worst corner | Source |
 |---|---|---|---|---|
-| Untrimmed VREF at code 16, tt (function_typical) | 1.19 to 1.21 V | 1.1999 V | tt | schematic, extracted amplifier |
-| Untrimmed VREF at code 16, every corner (function_corners) | 1.15 to 1.25 V | 1.1939 to 1.2035 V | ff_hot, ss_cold_lowrc | schematic, extracted amplifier |
-| Supply current (supply_current) | at most 40 uA | 30.2 uA | tt | schematic, extracted amplifier |
-| Error after trim, 10 samples, 1.62 to 1.98 V, 27 C (vref_trimmed) | at most 4 mV | 2.62 mV | ff_hot, 1.62 V, sample 4 | schematic, extracted amplifier |
-| Tempco after trim, box method, -40 to 105 C, 10 samples (tempco) | at most 80 ppm/C | 67.1 ppm/C | ss_cold, sample 6 | schematic, extracted amplifier |
-| Trim range down, code 16 to 0, 27 C (trim_range_down) | at least 62 mV | 68.0 mV | fs | schematic, extracted amplifier |
-| Trim range up, code 16 to 31, 27 C (trim_range_up) | at least 62 mV | 63.9 mV | fs | schematic, extracted amplifier |
-| Largest step, 27 C (trim_step_max) | at most 5 mV | 4.38 mV | sf | schematic, extracted amplifier |
-| Smallest step, 27 C (trim_step_min) | at least 3 mV | 4.19 mV | sf | schematic, extracted amplifier |
-| Wake-up to 0.1 %, 10 pF (wake_up) | at most 4 us | 2.43 us | ss_cold | schematic, extracted amplifier |
-| Phase margin, codes 0, 16 and 31 (phase_margin) | at least 55 deg | 62.3 deg | ss_cold_lowrc | schematic, extracted amplifier |
-| PSRR at 10 kHz (psrr) | at least 30 dB | 35.0 dB | sf | schematic, extracted amplifier |
-| VREF after a 100 us supply ramp (startup) | 1.15 to 1.25 V | 1.1939 V | ff_hot | schematic, extracted amplifier |
+| Untrimmed VREF at code 16, tt (function_typical) | 1.19 to 1.21 V | 1.1937 V | tt | schematic, extracted amplifier |
+| Untrimmed VREF at code 16, every corner (function_corners) | 1.15 to 1.25 V | 1.1872 to 1.1950 V | ff_hot, ss_cold_lowrc | schematic, extracted amplifier |
+| Supply current (supply_current) | at most 40 uA | 32.4 uA | tt | schematic, extracted amplifier |
+| Error after trim, 10 samples, 1.62 to 1.98 V, 27 C (vref_trimmed) | at most 4 mV | 2.38 mV | ss_cold, 1.62 V, sample 8 | schematic, extracted amplifier |
+| Tempco after trim, box method, -40 to 105 C, 10 samples (tempco) | at most 80 ppm/C | 60.1 ppm/C | ss_cold, sample 3 | schematic, extracted amplifier |
+| Trim range down, code 16 to 0, 27 C (trim_range_down) | at least 62 mV | 67.4 mV | fs | schematic, extracted amplifier |
+| Trim range up, code 16 to 31, 27 C (trim_range_up) | at least 62 mV | 63.3 mV | fs | schematic, extracted amplifier |
+| Largest step, 27 C (trim_step_max) | at most 5 mV | 4.35 mV | sf | schematic, extracted amplifier |
+| Smallest step, 27 C (trim_step_min) | at least 3 mV | 4.13 mV | ss_cold | schematic, extracted amplifier |
+| Wake-up to 0.1 %, 10 pF (wake_up) | at most 4 us | 2.97 us | ss_cold | schematic, extracted amplifier |
+| Phase margin, codes 0, 16 and 31 (phase_margin) | at least 55 deg | 65.8 deg | ss_cold_lowrc | schematic, extracted amplifier |
+| PSRR at 10 kHz (psrr) | at least 30 dB | 33.0 dB | ss_cold | schematic, extracted amplifier |
+| VREF after a 100 us supply ramp (startup) | 1.15 to 1.25 V | 1.1872 V | ff_hot | schematic, extracted amplifier |
 | Power-down current, 105 C, 1.98 V (pd_current) | at most 300 nA | 0.037 nA | sf | schematic, extracted amplifier |
-| Noise at 1 kHz, stretch row (noise) | at most 1 uV/rtHz | 0.971 uV/rtHz | tt | schematic, extracted amplifier, ladder bodies added |
-| Model against transistors at the trimmed code (model_agreement) | at most 1 mV | 0.014 mV | tt | model against the schematic with the extracted amplifier |
-| Trim of parts 40 mV off centre, project row (trim_far_parts) | at most 4 mV | 2.04 mV | ss_cold | schematic, extracted amplifier |
-| Trim model against the transistor sweep, every code, project row (trim_prediction) | at most 0.5 mV | 0.26 mV | ss_cold | schematic, extracted amplifier |
+| Noise at 1 kHz, stretch row (noise) | at most 1 uV/rtHz | 0.962 uV/rtHz | tt | schematic, extracted amplifier, ladder bodies added |
+| Model against transistors at the trimmed code (model_agreement) | at most 1 mV | 0.013 mV | tt | model against the schematic with the extracted amplifier |
+| Trim of parts 40 mV off centre, project row (trim_far_parts) | at most 4 mV | 2.17 mV | tt | schematic, extracted amplifier |
+| Trim model against the transistor sweep, every code, project row (trim_prediction) | at most 0.5 mV | 0.29 mV | ss_cold | schematic, extracted amplifier |
 | Nulling zero over output pole, codes 0, 16 and 31, project rows (zero_pole_low, zero_pole_high) | 0.7 to 1.3 | 0.84 to 1.27 | fs (low), ss_cold_lowrc (high) | schematic, extracted amplifier |
-| Highest VREF after PD release, project row (wake_peak) | at most 1.26 V | 1.71 V, missed | fs | pending |
-| Wake-up after PD pulses of 30, 100 and 300 ns, project row (wake_after_pulse) | at most 4 us | 2.11 us | ss_cold | schematic, extracted amplifier |
-| VREF after a supply dip to 0 V from the running state, project row (restart_after_off) | 1.15 to 1.25 V | 1.1939 to 1.2035 V | ff_hot, ss_cold_lowrc | schematic, extracted amplifier |
-| VREF after a supply dip to 0.9 V from the running state, project row (restart_after_brownout) | 1.15 to 1.25 V | 1.1939 to 1.2035 V | ff_hot, ss_cold_lowrc | schematic, extracted amplifier |
-| Wake-up on 10 samples, project row (wake_up_samples) | at most 4 us | 3.73 us | ss_cold, sample 7 | schematic, extracted amplifier |
-| Phase margin on 10 samples, project row (phase_margin_samples) | at least 55 deg | 62.4 deg | ss_cold, sample 3 | schematic, extracted amplifier |
-| Amplifier input offset, 30 samples, `signoff/erramp.toml` (input_offset) | at most 0.5 mV (1 sigma) | 0.48 mV | tt | extracted amplifier, `signoff run signoff/erramp.toml` on 7b83129 |
+| Highest VREF after PD release, project row (wake_peak) | at most 1.26 V | 1.202 V | ss_cold_lowrc | schematic, extracted amplifier |
+| START falls after PD release, project row (wake_start_edges) | exactly 1 | 1 at every corner | - | schematic, extracted amplifier |
+| Wake-up after PD pulses of 30, 100 and 300 ns, project row (wake_after_pulse) | at most 4 us | 3.19 us | ss_cold | schematic, extracted amplifier |
+| Wake-up after a 50 ns PD toggle inside the wake window, project row (wake_after_toggle) | at most 4 us | 3.01 us | ss_cold | schematic, extracted amplifier |
+| Highest VREF after those pulses and the toggle, project row (wake_peak_after_pulse) | at most 1.26 V | 1.209 V | ss_cold | schematic, extracted amplifier |
+| VREF after a supply dip to 0 V from the running state, project row (restart_after_off) | 1.15 to 1.25 V | 1.1872 to 1.1950 V | ff_hot, ss_cold_lowrc | schematic, extracted amplifier |
+| VREF after a supply dip to 0.9 V from the running state, project row (restart_after_brownout) | 1.15 to 1.25 V | 1.1872 to 1.1950 V | ff_hot, ss_cold_lowrc | schematic, extracted amplifier |
+| Wake-up on 10 samples at ss_cold and ss_cold_lowrc, project row (wake_up_samples) | at most 4 us | 3.69 us | ss_cold, sample 7 | schematic, extracted amplifier |
+| Highest VREF on 10 samples at ss_cold and ss_cold_lowrc, project row (wake_peak_samples) | at most 1.26 V | 1.240 V | ss_cold_lowrc, sample 3 | schematic, extracted amplifier |
+| Phase margin on 10 samples at ss_cold and ss_cold_lowrc, project row (phase_margin_samples) | at least 55 deg | 62.1 deg | ss_cold_lowrc, sample 3 | schematic, extracted amplifier |
+| Amplifier input offset, 30 samples, `signoff/erramp.toml` (input_offset) | at most 0.5 mV (1 sigma) | OFFSET30 | tt | extracted amplifier, `signoff run signoff/erramp.toml --release` on RELCOMMIT |
 
-In the same run the trim bench read an untrimmed spread at code 16 of 7.5 mV (1 sigma over ten samples) at tt, and the worst tempco after trim was 67.1 ppm/C (ss_cold, sample 6), with 45.3 ppm/C at tt and 64.8 ppm/C at ff_hot. The amplifier's input offset is 0.48 mV on the 30 samples of its own configuration (`signoff run signoff/erramp.toml` on 7b83129), but 0.52 mV on 200 samples of the same bench at tt (`signoff sim signoff/erramp.toml offset --corner tt --samples 200` on 7b83129), so the 0.5 mV budget is met on its row and not by a margin.
+In the same run the worst tempco after trim was 60.1 ppm/C (ss_cold, sample 3), with 43.8 ppm/C at tt and 50.4 ppm/C at ff_hot at worst over their ten samples. The amplifier's input offset meets the 0.5 mV budget on the 30 samples of its row, but not on 200: `signoff sim signoff/erramp.toml offset --corner tt --samples 200` on 1744a0a reads 0.569 mV (1 sigma) on the extracted amplifier and 0.483 mV on the schematic, because the kit gives the drawn units more mismatch than one device of their area. That figure is open in `signoff/pending` with four attempts; the pair sets most of it, and a pair large enough to meet it cost the phase margin at ss_cold_lowrc (`doc/failures.md`).
 
-The noise row is a stretch row and gates nothing. It was missed at 1.049 uV/rtHz until the core's PNPs went from one and eight units to three and 24, which cut their flicker noise at VREF from 0.89 to 0.78 uV/rtHz. The cost was about 10 ppm/C more tempco at ss_cold on average, so in the model's record one part of 400 at ss_cold misses 80 ppm/C (`doc/records.md`, `doc/failures.md`). The noise bench adds the thermal noise of the ladder's res_xhigh_po bodies, which ngspice leaves silent, to the .noise figure through each body's AC transimpedance to VREF: 0.932 uV/rtHz from .noise and 0.273 from the bodies.
+The noise row is a stretch row and gates nothing. It was missed at 1.049 uV/rtHz until the core's PNPs went from one and eight units to three and 24, which cut their flicker noise at VREF from 0.89 to 0.78 uV/rtHz. The cost was about 10 ppm/C more tempco at ss_cold on average, so in the model's record one part of 400 at ss_cold misses 80 ppm/C (`doc/records.md`, `doc/failures.md`). The noise bench adds the thermal noise of the ladder's res_xhigh_po bodies, which ngspice leaves silent, to the .noise figure through each body's AC transimpedance to VREF: 0.922 uV/rtHz from .noise and 0.273 from the bodies.
 
-The power-down current comes straight from the kit's device models, which do not model the n-well to substrate diode of the header, so it is a lower bound. VREF still overshoots on every PD release (1.56 to 1.71 V over the six corners in this run), which is on the pending list with its best figure and the five trials made. The loop bench also prints RZ times gm6 (7.9 at ss_cold_lowrc to 9.6 at fs) and the start-up comparator's margin VA - VR (20.0 mV at ss_cold to 56.9 mV at ff_hot), which are not rows. The zero-to-pole rows take C1 and C2 from AC node admittances of the extracted amplifier, with VREF and VDDI held at AC ground.
+The power-down current comes straight from the kit's device models, which do not model the n-well to substrate diode of the header, so it is a lower bound. The wake is controlled by the core's own state: a window from PD release holds START high and OUT1 at VDDI until the bias lines run, START's 3 uA pull-down then ramps VREF through Cc with MZ's gate lifted and a speed-up path that keeps the tap ahead of VA, and START falls once VA passes the comparator's reference (datasheet, "Power-down and wake-up"). The overshoot of 1.56 to 1.71 V of the run on b5a0c4e is gone: the highest VREF is 1.202 V over the six corners and 1.240 V on the samples. The loop bench also prints RZ times gm6 (7.9 at ss_cold_lowrc to 9.6 at fs) and the start-up comparator's margin VA - VR (20.2 mV at ss_cold to 54.8 mV at ff_hot), which are not rows. The zero-to-pole rows take C1 and C2 from AC node admittances of the extracted amplifier, with VREF and VDDI held at AC ground.
 
-Three planted faults are in the run. MZ's gate on VDDI (`tests/cases/faults/nulling_gate_at_vddi.patch`, in the layout) fails zero_pole_high. One ladder unit at twice its length (`tests/cases/faults/ladder_unit_double_length.patch`, in the ladder generator and the schematic it writes) fails trim_step_max at 8.2 to 8.3 mV, and moves the model's step in the same way because the model reads the ladder from the netlist. Cc's bottom plate on OUT1 (`tests/cases/faults/cc_bottom_plate_on_out1.patch`, in the layout) fails LVS in `signoff/erramp.toml`. Every mode change runs from rest and from the running state: the wake bench releases PD from rest and the pulse bench from the settled running state, the ramp bench powers up from 0 V and the dip bench drops VDD from the running state to 0 V and to 0.9 V before ramping it back, and the trim sweep steps the code while the core runs. The other crossings of the specification's ranges run outside CI (`make crossings`), and their record is `doc/crossings.md`.
+Three planted faults are in the run. MZ's gate on VDDI (`tests/cases/faults/nulling_gate_at_vddi.patch`, in the layout) fails zero_pole_high. One ladder unit at twice its length (`tests/cases/faults/ladder_unit_double_length.patch`, in the ladder generator and the schematic it writes) fails trim_step_max, and moves the model's step in the same way because the model reads the ladder from the netlist. Cc's bottom plate on OUT1 (`tests/cases/faults/cc_bottom_plate_on_out1.patch`, in the layout) fails LVS in `signoff/erramp.toml`. Every mode change runs from rest and from the running state: the wake bench releases PD from rest and the pulse bench from the settled running state, with a PD toggle inside the wake window as well, the ramp bench powers up from 0 V and the dip bench drops VDD from the running state to 0 V and to 0.9 V before ramping it back, and the trim sweep steps the code while the core runs. The other crossings of the specification's ranges run outside CI (`make crossings`), with 30 samples of another seed at ss_cold and ss_cold_lowrc, and their record is `doc/crossings.md`.
 
 Matrim has no logic: the trim code is five static pins. So it has no logic bench, no logic flow and no logic fault.
 
-`signoff run signoff/matrim.toml --release` was tried once, on 8813e2d, and its last line was `SIGNOFF FAIL matrim (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, because wake_peak is still open, so no release is cut. `signoff run signoff/erramp.toml --release` on the same commit ended `SIGNOFF PASS erramp: 6 passed; not applicable: lef, rebuilt, goals`.
+RELEASE_PARAGRAPH
 
-CI (`.ci/run` on a fresh clone of 2374f50 with an empty HOME) took 6 min 55 s of wall time and 46 min 20 s of CPU time, and exited 0: 197 pytest tests passed, `signoff/erramp.toml` ended SIGNOFF PASS and `signoff/matrim.toml` SIGNOFF OPEN with wake_peak open.
+CI_PARAGRAPH
 
 ## Model
 
@@ -95,7 +99,7 @@ make        # netlist the leaf cells and run the main bench at tt: prints VREF a
 make test   # what CI runs: netlists, the pytest tests, signoff on every configuration, the pending list
 make layout-png   # redraw doc/erramp_layout.png; needs a Python with the klayout module in $PYTHON_EXE
 make crossings    # the shortest benches at the crossings of the ranges, outside CI; writes doc/crossings.md
-make schematic-png   # redraw doc/erramp_sch.png from the schematic; needs ImageMagick's convert
+make schematic-png   # redraw doc/erramp_sch.png and doc/corestart_sch.png from the schematics; needs ImageMagick's convert
 make records      # model parts and transistor samples for yield and tempco, and the noise spectrum, outside CI; writes doc/records.md
 make plots        # the datasheet's curves from the last signoff run and the records; needs matplotlib
 ```
@@ -129,7 +133,7 @@ The error amplifier is the first drawn block. `make layout` runs `layout/erramp.
 
 ![Error amplifier layout](doc/erramp_layout.png)
 
-The input pair is a two-row common-centroid array of W = 12 um units (ABBA over BAAB) with dummies at the row ends, in its own deep n-well tied to VDDI, with its p-well on TAIL. The mirror is an ABBA row of W = 3 um units with end dummies. MZ and its replica M11 sit in two deep n-well islands side by side, 6.3 um apart, since their bodies are on different nets (OUT1 and X). Every nfet outside the deep n-wells has a p-tap ring on VSS, and every pfet an n-tap ring on VDDI. Cc sits at the right, with its metal4 top plate on CZ.
+The input pair is a two-row common-centroid array of W = 12 um units (ABBA over BAAB) with dummies at the row ends, in its own deep n-well tied to VDDI, with its p-well on TAIL. The mirror (M3 and M4 at W = 10 um, L = 10 um, for 0.2 V of VDS on the pair at ss, -40 C, 1.62 V) is an ABBA row of W = 5 um units with end dummies. MPRE, which holds OUT1 at VDDI during the wake window, and MLIFT, which lifts MZ's gate during the ramp, sit under the VDDI rail; MWK, in series with the START pull-down M8, sits in the nfet row. MZ and its replica M11 sit in two deep n-well islands side by side, 6.3 um apart, since their bodies are on different nets (OUT1 and X). Every nfet outside the deep n-wells has a p-tap ring on VSS, and every pfet an n-tap ring on VDDI. Cc sits at the right, with its metal4 top plate on CZ.
 
 Magic numbers the extracted devices and splits M6 into its twelve fingers, so the loop bench finds M6, MZ and Cc by model and nets and sums over their pieces. The inner nets are labelled in the layout so that an extraction that fails LVS still carries their names. Two planted faults act on the layout: Cc's bottom plate on OUT1, which LVS must catch, and MZ's gate on VDDI, which zero_pole_high must catch.
 
@@ -146,4 +150,4 @@ Magic numbers the extracted devices and splits M6 into its twelve fingers, so th
 | `records/` | the records made outside CI and their benches |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with the inputs they use in `tests/cases/` |
-| `doc/` | the datasheet, the records, the crossings, the design review table, the notes on design failures, the curves and their script (`plots.py`), and pictures of the error amplifier's schematic and layout |
+| `doc/` | the datasheet, the records, the crossings, the design review table, the notes on design failures, the curves and their script (`plots.py`), pictures of the error amplifier's schematic and layout, and a picture of the start-up cell's schematic |
