@@ -165,5 +165,5 @@ Each step is reset by PD, so a PD pulse of any length, from the running state or
 - Only the error amplifier is drawn. The bias, core, ladder, start-up and power cells are schematics simulated with the kit's devices, so their wiring capacitance and the PNP array's common-centroid layout are not yet in any figure.
 - The amplifier's input offset on 200 samples (0.57 mV against 0.5 mV) is open, with its attempts in `doc/failures.md`: the pair sets most of it, and a larger pair loads the tap and costs phase margin at ss_cold_lowrc.
 - Noise comes from .noise, which is exact for this unclocked circuit. The ladder bodies' thermal noise is added from AC transimpedances, and no transient noise run was made.
-- One crossing of the ranges misses a row outside CI (`doc/crossings.md`): at ff, 105 C, 1.98 V with high resistors and capacitors the trim prediction is CROSSTRIM against 0.5 mV. It is listed in `signoff/pending`.
+- One crossing of the ranges misses two rows outside CI (`doc/crossings.md`): at ff, 105 C, 1.98 V with high resistors and capacitors the trim prediction is 0.68 mV against 0.5 mV (from an earlier run, as the pending list says), and wake-up takes up to 4.22 us on two of ten samples (3.63 us nominal). Both are listed in `signoff/pending`.
 - The macro has no logic, so there is no logic bench, flow or timing.

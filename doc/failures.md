@@ -121,4 +121,4 @@ Holding OUT1 at VDDI through the window leaves a dead time before the ramp, whil
 On 200 samples at tt the extracted amplifier reads 0.569 mV of input offset (1 sigma; mean -0.33 mV), against the 0.5 mV budget, and the schematic 0.483 mV (`signoff sim signoff/erramp.toml offset --corner tt --samples 200`, with and without `--schematic`, on 1744a0a). Netlist copies of the schematic with the devices split as drawn show where the difference comes from: the mirror as two W = 5 um units a side reads 0.552 mV, the pair as four W = 12 um units 0.520 mV, both 0.568 mV, so the kit's mismatch of the units is larger than that of one device of their total area. Tried in netlist copies, 200 samples each: the mirror as W = 10 um units (twice the area), 0.568 mV with a mean of about -0.9 mV; the pair as two W = 24 um units, 0.551 mV; the mirror at W = 20 um, L = 20 um as one device, 0.432 mV; the pair at W = 96 um, L = 12 um as one device, 0.335 mV. The pair sets most of the offset (about 0.40 of the 0.48 mV). The pair at 648 um2 a side, four units of W = 18 um, L = 9 um, with the mirror as drawn, reads 0.447 mV, but its gate loads the tap: the loop bench on that schematic read a phase margin of 51.5 deg and the zero at 1.35 times the output pole at ss_cold_lowrc. The pair was kept at 288 um2, and the 200-sample figure stays open in signoff/pending until the pair and the compensation are redone together.
 
 ## Slow wake at ff, 105 C, 1.98 V with high passives
-After the wake changes above, the crossings record (`make crossings` on 5ddfd59) reads a wake-up of 3.63 us at ff, 105 C, 1.98 V with high resistors and capacitors, and 4.13 and 4.22 us on two of its ten samples, against 4 us; before them it read 1.97 to 3.22 us there, with peaks of 1.58 to 1.80 V. A transient of the nominal case with the inner nodes saved shows the ramp braked at 0.82 V, 0.5 us after release, with the tap 64 mV above VA, and START falling at 0.84 V, because VA - VR is 57 mV when hot (20 mV at ss_cold). From there the loop settles at its own small-signal speed, about 0.6 us a time constant, and VREF is within 0.1 % only after 3.6 us. Three trials on scratch copies of the crossing's run folders (the nominal case and samples 7 and 8): CVA at 1.5 pF gave 4.18 us at worst; the speed-up capacitor at 1.1 pF, 4.13 us; at 0.92 pF, 4.04 us, but sample 3 at ss_cold_lowrc then peaked at 1.279 V. The crossing stays in signoff/pending; a start-up threshold that tracks VA over temperature is the next step.
+After the wake changes above, the crossings record (`make crossings` on 5ddfd59) reads a wake-up of 3.63 us at ff, 105 C, 1.98 V with high resistors and capacitors, and 4.13 and 4.22 us on two of its ten samples, against 4 us; before them the record on b284037 read 1.97 to 3.22 us there, with peaks of 1.58 to 1.80 V. A transient of the nominal case with the inner nodes saved shows the ramp braked at 0.82 V, 0.5 us after release, with the tap 64 mV above VA, and START falling at 0.84 V, because VA - VR is 57 mV when hot (20 mV at ss_cold). From there the loop settles at its own small-signal speed, about 0.6 us a time constant, and VREF is within 0.1 % only after 3.6 us. Three trials on scratch copies of the crossing's run folders (the nominal case and samples 7 and 8): CVA at 1.5 pF gave 4.18 us at worst; the speed-up capacitor at 1.1 pF, 4.13 us; at 0.92 pF, 4.04 us, but sample 3 at ss_cold_lowrc then peaked at 1.279 V. The crossing stays in signoff/pending; a start-up threshold that tracks VA over temperature is the next step.
