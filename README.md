@@ -69,7 +69,7 @@ The datasheet for a designer who integrates the macro is `doc/datasheet.md`. All
 | Wake-up on 10 samples at ss_cold and ss_cold_lowrc, project row (wake_up_samples) | at most 4 us | 3.69 us | ss_cold, sample 7 | schematic, extracted amplifier |
 | Highest VREF on 10 samples at ss_cold and ss_cold_lowrc, project row (wake_peak_samples) | at most 1.26 V | 1.240 V | ss_cold_lowrc, sample 3 | schematic, extracted amplifier |
 | Phase margin on 10 samples at ss_cold and ss_cold_lowrc, project row (phase_margin_samples) | at least 55 deg | 62.1 deg | ss_cold_lowrc, sample 3 | schematic, extracted amplifier |
-| Amplifier input offset, 30 samples, `signoff/erramp.toml` (input_offset) | at most 0.5 mV (1 sigma) | OFFSET30 | tt | extracted amplifier, `signoff run signoff/erramp.toml --release` on RELCOMMIT |
+| Amplifier input offset, 30 samples, `signoff/erramp.toml` (input_offset) | at most 0.5 mV (1 sigma) | 0.47 mV | tt | extracted amplifier, `signoff run signoff/erramp.toml --release` on 4a1fc95 |
 
 In the same run the worst tempco after trim was 60.1 ppm/C (ss_cold, sample 3), with 43.8 ppm/C at tt and 50.4 ppm/C at ff_hot at worst over their ten samples. The amplifier's input offset meets the 0.5 mV budget on the 30 samples of its row, but not on 200: `signoff sim signoff/erramp.toml offset --corner tt --samples 200` on 1744a0a reads 0.569 mV (1 sigma) on the extracted amplifier and 0.483 mV on the schematic, because the kit gives the drawn units more mismatch than one device of their area. That figure is open in `signoff/pending` with four attempts; the pair sets most of it, and a pair large enough to meet it cost the phase margin at ss_cold_lowrc (`doc/failures.md`).
 
@@ -81,7 +81,7 @@ Three planted faults are in the run. MZ's gate on VDDI (`tests/cases/faults/null
 
 Matrim has no logic: the trim code is five static pins. So it has no logic bench, no logic flow and no logic fault.
 
-RELEASE_PARAGRAPH
+`signoff run signoff/matrim.toml --release` on 4a1fc95 ended `SIGNOFF PASS matrim: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (10 min 44 s of wall time on 8 cores), and `signoff run signoff/erramp.toml --release` on the same commit ended `SIGNOFF PASS erramp: 6 passed; not applicable: lef, rebuilt, goals`. Every row of both configurations is met on that commit, so it is the release. Three items stay open outside those checks, each in `signoff/pending` with its attempts: the amplifier's input offset on 200 samples (0.569 mV against 0.5 mV, while its 30-sample row passes), and two rows at the crossing of ff, 105 C, 1.98 V with high resistors and capacitors, which is not a project corner: trim_prediction (0.68 mV against 0.5 mV) and wake-up on two of ten samples (4.22 us at worst against 4 us). The earlier attempt, on 8813e2d, ended `SIGNOFF FAIL matrim (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, because wake_peak was open.
 
 CI_PARAGRAPH
 

@@ -89,7 +89,7 @@ Every figure comes from one `signoff run signoff/matrim.toml` on commit 1744a0a,
 | Model against transistors | VREF at the trimmed code, tt | | 0.013 mV | | at most 1 mV | model against the schematic with the extracted amplifier |
 | Trim prediction | every code against the transistor sweep, 27 C | 0.05 mV | 0.16 mV | 0.29 mV | at most 0.5 mV | the trim's model against the schematic with the extracted amplifier |
 | Trim of far parts | parts about 40 mV off centre | 0.36 mV | 2.17 mV | 2.17 mV | at most 4 mV | schematic, extracted amplifier |
-| Amplifier input offset | amplifier alone, 30 samples, 1 sigma | | OFFSET30 | | at most 0.5 mV | extracted amplifier (`signoff run signoff/erramp.toml` on ERRCOMMIT) |
+| Amplifier input offset | amplifier alone, 30 samples, 1 sigma | | 0.47 mV | | at most 0.5 mV | extracted amplifier (`signoff run signoff/erramp.toml --release` on 4a1fc95) |
 | Amplifier input offset, 200 samples | amplifier alone, tt, 1 sigma | | 0.57 mV | | at most 0.5 mV, **not met** | extracted amplifier (`signoff sim signoff/erramp.toml offset --corner tt --samples 200` on 1744a0a); 0.48 mV on the schematic |
 
 The noise figure adds the thermal noise of the ladder's res_xhigh_po bodies to the .noise figure, because the kit's body is a behavioural resistor that ngspice leaves silent: 0.922 uV/rtHz from .noise and 0.273 uV/rtHz from the bodies, added in power. Of the .noise figure, the PNPs give 0.789, the input pair 0.389, the mirror 0.179 and the core resistors 0.143 uV/rtHz (noise bench, same run).
