@@ -71,7 +71,7 @@ The datasheet for a designer who integrates the macro is `doc/datasheet.md`. All
 | Phase margin on 10 samples at ss_cold and ss_cold_lowrc, project row (phase_margin_samples) | at least 55 deg | 62.1 deg | ss_cold_lowrc, sample 3 | schematic, extracted amplifier |
 | Amplifier input offset, 30 samples, `signoff/erramp.toml` (input_offset) | at most 0.5 mV (1 sigma) | 0.47 mV | tt | extracted amplifier, `signoff run signoff/erramp.toml --release` on 4a1fc95 |
 
-In the same run the worst tempco after trim was 60.1 ppm/C (ss_cold, sample 3), with 43.8 ppm/C at tt and 50.4 ppm/C at ff_hot at worst over their ten samples. The amplifier's input offset meets the 0.5 mV budget on the 30 samples of its row, but not on 200: `signoff sim signoff/erramp.toml offset --corner tt --samples 200` on 1744a0a reads 0.569 mV (1 sigma) on the extracted amplifier and 0.483 mV on the schematic, because the kit gives the drawn units more mismatch than one device of their area. That figure is open in `signoff/pending` with four attempts; the pair sets most of it, and a pair large enough to meet it cost the phase margin at ss_cold_lowrc (`doc/failures.md`).
+In the same run the worst tempco after trim was 60.1 ppm/C (ss_cold, sample 3), with 43.8 ppm/C at tt and 50.4 ppm/C at ff_hot at worst over their ten samples. The amplifier's input offset meets the 0.5 mV budget on the 30 samples of its row, but not on 200: `signoff sim signoff/erramp.toml offset --corner tt --samples 200` on 1744a0a reads 0.569 mV (1 sigma) on the extracted amplifier and 0.483 mV on the schematic, because the kit gives the drawn units more mismatch than one device of their area. That figure is open in `signoff/pending` with four attempts; the pair sets most of it, and a pair large enough to meet it costs the phase margin at ss_cold_lowrc (`doc/failures.md`).
 
 The noise row is a stretch row and gates nothing. It was missed at 1.049 uV/rtHz until the core's PNPs went from one and eight units to three and 24, which cut their flicker noise at VREF from 0.89 to 0.78 uV/rtHz. The cost was about 10 ppm/C more tempco at ss_cold on average, so in the model's record one part of 400 at ss_cold misses 80 ppm/C (`doc/records.md`, `doc/failures.md`). The noise bench adds the thermal noise of the ladder's res_xhigh_po bodies, which ngspice leaves silent, to the .noise figure through each body's AC transimpedance to VREF: 0.922 uV/rtHz from .noise and 0.273 from the bodies.
 
@@ -83,11 +83,11 @@ Matrim has no logic: the trim code is five static pins. So it has no logic bench
 
 `signoff run signoff/matrim.toml --release` on 4a1fc95 ended `SIGNOFF PASS matrim: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (10 min 44 s of wall time on 8 cores), and `signoff run signoff/erramp.toml --release` on the same commit ended `SIGNOFF PASS erramp: 6 passed; not applicable: lef, rebuilt, goals`. Every row of both configurations is met on that commit, so it is the release. Three items stay open outside those checks, each in `signoff/pending` with its attempts: the amplifier's input offset on 200 samples (0.569 mV against 0.5 mV, while its 30-sample row passes), and two rows at the crossing of ff, 105 C, 1.98 V with high resistors and capacitors, which is not a project corner: trim_prediction (0.68 mV against 0.5 mV) and wake-up on two of ten samples (4.22 us at worst against 4 us). The earlier attempt, on 8813e2d, ended `SIGNOFF FAIL matrim (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, because wake_peak was open.
 
-CI_PARAGRAPH
+CI (`.ci/run` on a fresh clone of 1df99c9 with an empty HOME, on 8 cores) took 10 min 52 s of wall time and 74 min 36 s of CPU time (user and system, from GNU `time`), and exited 0: 212 pytest tests passed, and `signoff/erramp.toml` and `signoff/matrim.toml` both ended SIGNOFF PASS, with the lock check not applicable because a clone has no `../shared/lock` beside it. The CI budget is the wall time, under 15 minutes on 8 cores.
 
 ## Model
 
-The model (`model/`) solves the core's equations, the same ones that the production trim uses in `trim/core.py`, with parameters that its bench (`benches/model.py`) takes from block simulations at the corner through signoff: the PNP unit's VBE at seven currents and every tempco temperature (fitted at each temperature as VBE(5 uA) + n VT ln(I/5 uA) + c ln²(I/5 uA) + rE I), every core and ladder resistor at every temperature, the amplifier's offset, DC gain and input noise from the amplifier alone with its bias and power cells, and the core's noise at the amplifier's input from .noise. It then runs the production trim on its own part and compares its VREF at the chosen code with the transistors' (model_agreement). It puts back the res_xhigh_po body's temperature law from the kit's model file, which ngspice drops, and prints that silicon tempco beside the ngspice one, and it adds the bodies' thermal noise from its own network equations. `make records` draws 400 model parts a corner from the mismatch spread of the blocks, runs the production trim on them, and writes `doc/records.md`, with ten transistor samples beside them and the noise spectrum. `make plots` draws the datasheet's curves from the last signoff run and the records; the committed curves come from the signoff run on b5a0c4e and `make records` on f4b876d.
+The model (`model/`) solves the core's equations, the same ones that the production trim uses in `trim/core.py`, with parameters that its bench (`benches/model.py`) takes from block simulations at the corner through signoff: the PNP unit's VBE at seven currents and every tempco temperature (fitted at each temperature as VBE(5 uA) + n VT ln(I/5 uA) + c ln²(I/5 uA) + rE I), every core and ladder resistor at every temperature, the amplifier's offset, DC gain and input noise from the amplifier alone with its bias and power cells, and the core's noise at the amplifier's input from .noise. It then runs the production trim on its own part and compares its VREF at the chosen code with the transistors' (model_agreement). It puts back the res_xhigh_po body's temperature law from the kit's model file, which ngspice drops, and prints that silicon tempco beside the ngspice one, and it adds the bodies' thermal noise from its own network equations. `make records` draws 400 model parts a corner from the mismatch spread of the blocks, runs the production trim on them, and writes `doc/records.md`, with ten transistor samples beside them and the noise spectrum. `make plots` draws the datasheet's curves from the last signoff run and the records; the committed curves come from the signoff run on 1744a0a, except the noise spectrum, which comes from `make records` on f4b876d.
 
 
 ## Using it
