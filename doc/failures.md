@@ -104,7 +104,7 @@ With the bias restarting at once, VREF rose to 1.32 V after a 30 ns pulse at ss_
 To give M1 and M2 more VDS at ss, -40 C, 1.62 V with low passives, M6 and its copies went to L = 0.42 um, which lifts OUT1. The loop bench on the schematic then put the zero at 0.58 of the output pole at ff, 105 C, 1.98 V with high resistors and capacitors (crossings configuration). M6 and its copies are back at L = 0.5 um, and the headroom comes from the mirror alone (M3 and M4 at W = 10 um, L = 10 um): VDS of M1 0.23 to 0.28 V and of M2 0.21 V at that corner at code 31, with N1 about 0.07 V from OUT1 (loop bench settle points, schematic, on 93e0095).
 
 ## Phase margin of one sample at the cold low-supply corner
-With the new mirror, sample 3 at ss, -40 C, 1.62 V with low passives read 55.2 deg on the schematic and 56.7 deg on the extracted amplifier (loop bench, 10 samples, on 65b9d52), where the other samples read 58 to 72 deg. Its input headroom was not the cause: its bias current was 1.63 uA against 1.16 uA nominal (+41 %), from the mismatch of the beta multiplier's 1 um2 devices, so the tail was 12.6 against 8.9 uA, gm1 32 % higher and the crossing at 873 against 680 kHz, where the output pole costs more phase. The beta multiplier's devices (MN1, MN2, MP3, MP4, the copies MP5 and MN7, and MNCOPY) went to four times the area at the same W/L, which halves the current's mismatch; the ten samples there now read 62.1 deg at least (loop bench on the schematic cells with the extracted amplifier, work after 65b9d52).
+With the new mirror, sample 3 at ss, -40 C, 1.62 V with low passives read 55.2 deg on the schematic and 56.7 deg on the extracted amplifier (loop bench, 10 samples, on 65b9d52), where the other samples read 58 to 72 deg. Its input headroom was not the cause: its bias current was 1.63 uA against 1.16 uA nominal (+41 %), from the mismatch of the beta multiplier's 1 um2 devices, so the tail was 12.6 against 8.9 uA, gm1 32 % higher and the crossing at 873 against 680 kHz, where the output pole costs more phase. The beta multiplier's devices (MN1, MN2, MP3, MP4, the copies MP5 and MN7, and MNCOPY) went to four times the area at the same W/L, which halves the current's mismatch; the ten samples there now read 62.1 deg at least (signoff run on 1744a0a).
 
 ## Overshoot after a 30 ns PD pulse at ss_cold on the extracted amplifier
 With the new layout, the pulse bench read a peak of 1.261 V after a 30 ns pulse at ss_cold (on 65b9d52). A transient with the inner nodes saved showed OUT1 held at 0.30 to 0.47 V from 80 to 160 ns after release, while VREF rose from 0.86 to 1.26 V. Current probes put 15 uA into M2, which the tap's lag behind VA turned fully on, against 0.3 to 7 uA from MPRE: MPRE's gate was the window ramp itself, which sat at 0.2 to 0.5 V by then, and that left MPRE near the threshold of a cold slow pfet. A wider MPRE alone (W = 2 and 4 um) only brought the peak to 1.248 and 1.235 V. The window now drives MPRE and MWK through a second inverter (WAKE, at full swing; the ramp is WRAMP), so MPRE holds OUT1 at VDDI and MWK stays off for the whole window: the same pulse at ss_cold shows no overshoot at all (1.194 V, the settled value).
