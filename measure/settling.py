@@ -132,6 +132,7 @@ def measure_pulses(argv):
 
 def recovery(path, label):
     """Wake-up time and peak from a record that starts with PD low."""
+    # imported here: measure.peak imports this module for falling_edge and wake_waveform
     from .peak import peak_after_release
 
     time, (vref, pd) = wrdata.read(path, 2, minimum_rows=3)

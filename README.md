@@ -73,7 +73,7 @@ The datasheet for a designer who integrates the macro is `doc/datasheet.md`. All
 
 In the same run the worst tempco after trim was 60.1 ppm/C (ss_cold, sample 3), with 43.8 ppm/C at tt and 50.4 ppm/C at ff_hot at worst over their ten samples. The amplifier's input offset meets the 0.5 mV budget on the 30 samples of its row, but not on 200: `signoff sim signoff/erramp.toml offset --corner tt --samples 200` on 1744a0a reads 0.569 mV (1 sigma) on the extracted amplifier and 0.483 mV on the schematic, because the kit gives the drawn units more mismatch than one device of their area. That figure is open in `signoff/pending` with four attempts; the pair sets most of it, and a pair large enough to meet it costs the phase margin at ss_cold_lowrc (`doc/failures.md`).
 
-The noise row is a stretch row and gates nothing. It was missed at 1.049 uV/rtHz until the core's PNPs went from one and eight units to three and 24, which cut their flicker noise at VREF from 0.89 to 0.78 uV/rtHz. The cost was about 10 ppm/C more tempco at ss_cold on average, so in the model's record one part of 400 at ss_cold misses 80 ppm/C (`doc/records.md`, `doc/failures.md`). The noise bench adds the thermal noise of the ladder's res_xhigh_po bodies, which ngspice leaves silent, to the .noise figure through each body's AC transimpedance to VREF: 0.922 uV/rtHz from .noise and 0.273 from the bodies.
+The noise row is a stretch row and gates nothing. It was missed at 1.049 uV/rtHz (noise bench at tt, schematic with the extracted amplifier, work after 9a34b03) until the core's PNPs went from one and eight units to three and 24, which cut their flicker noise at VREF from 0.89 to 0.78 uV/rtHz. The cost was about 10 ppm/C more tempco at ss_cold on average, so in the model's record one part of 400 at ss_cold misses 80 ppm/C (`doc/records.md`, `doc/failures.md`). The noise bench adds the thermal noise of the ladder's res_xhigh_po bodies, which ngspice leaves silent, to the .noise figure through each body's AC transimpedance to VREF: 0.922 uV/rtHz from .noise and 0.273 from the bodies.
 
 The power-down current comes straight from the kit's device models, which do not model the n-well to substrate diode of the header, so it is a lower bound. The wake is controlled by the core's own state: a window from PD release holds START high and OUT1 at VDDI until the bias lines run, START's 3 uA pull-down then ramps VREF through Cc with MZ's gate lifted and a speed-up path that keeps the tap ahead of VA, and START falls once VA passes the comparator's reference (datasheet, "Power-down and wake-up"). The overshoot of 1.56 to 1.71 V of the run on b5a0c4e is gone: the highest VREF is 1.202 V over the six corners and 1.240 V on the samples. The loop bench also prints RZ times gm6 (7.9 at ss_cold_lowrc to 9.6 at fs) and the start-up comparator's margin VA - VR (20.2 mV at ss_cold to 54.8 mV at ff_hot), which are not rows. The zero-to-pole rows take C1 and C2 from AC node admittances of the extracted amplifier, with VREF and VDDI held at AC ground.
 
@@ -133,7 +133,7 @@ The error amplifier is the first drawn block. `make layout` runs `layout/erramp.
 
 ![Error amplifier layout](doc/erramp_layout.png)
 
-The input pair is a two-row common-centroid array of W = 12 um units (ABBA over BAAB) with dummies at the row ends, in its own deep n-well tied to VDDI, with its p-well on TAIL. The mirror (M3 and M4 at W = 10 um, L = 10 um, for 0.2 V of VDS on the pair at ss, -40 C, 1.62 V) is an ABBA row of W = 5 um units with end dummies. MPRE, which holds OUT1 at VDDI during the wake window, and MLIFT, which lifts MZ's gate during the ramp, sit under the VDDI rail; MWK, in series with the START pull-down M8, sits in the nfet row. MZ and its replica M11 sit in two deep n-well islands side by side, 6.3 um apart, since their bodies are on different nets (OUT1 and X). Every nfet outside the deep n-wells has a p-tap ring on VSS, and every pfet an n-tap ring on VDDI. Cc sits at the right, with its metal4 top plate on CZ.
+The input pair is a two-row common-centroid array of W = 12 um units (ABBA over BAAB) with dummies at the row ends, in its own deep n-well tied to VDDI, with its p-well on TAIL. The mirror (M3 and M4 at W = 10 um, L = 10 um, for at least 0.21 V of VDS on the pair at ss, -40 C, 1.62 V with low passives, from the loop bench's settle points on the schematic on 93e0095) is an ABBA row of W = 5 um units with end dummies. MPRE, which holds OUT1 at VDDI during the wake window, and MLIFT, which lifts MZ's gate during the ramp, sit under the VDDI rail; MWK, in series with the START pull-down M8, sits in the nfet row. MZ and its replica M11 sit in two deep n-well islands side by side, 6.3 um apart, since their bodies are on different nets (OUT1 and X). Every nfet outside the deep n-wells has a p-tap ring on VSS, and every pfet an n-tap ring on VDDI. Cc sits at the right, with its metal4 top plate on CZ.
 
 Magic numbers the extracted devices and splits M6 into its twelve fingers, so the loop bench finds M6, MZ and Cc by model and nets and sums over their pieces. The inner nets are labelled in the layout so that an extraction that fails LVS still carries their names. Two planted faults act on the layout: Cc's bottom plate on OUT1, which LVS must catch, and MZ's gate on VDDI, which zero_pole_high must catch.
 

@@ -154,7 +154,7 @@ The procedure reads the resistor values and the PNP unit counts of the core and 
 
 With PD high, the header opens VDDI from VDD, the bias lines are pulled to their off rails and VREF is pulled to VSS. When PD falls, the header restores VDDI and the beta multiplier starts through its level-sensitive injector. The wake-up then runs in three steps, each started by the core's own state:
 
-1. A wake window opens at release. A copy of the bias current charges a MOS capacitor (WRAMP), which passes an inverter's threshold 0.1 to 0.3 us after release. Two inverters give the window at full swing (WAKE). While WAKE is low, START is held high, the amplifier holds OUT1 at VDDI (MPRE) and its START pull-down is off (MWK), so M6 stays off while the bias lines and the start-up comparator's reference come up.
+1. A wake window opens at release. A copy of the bias current charges a MOS capacitor (WRAMP), which passes an inverter's threshold 0.1 to 0.3 us after release (wake bench transients with the inner nodes saved, schematic cells with the extracted amplifier, at ss_cold, ss_cold_lowrc and ff, 105 C, 1.98 V with high passives, work after 65b9d52). Two inverters give the window at full swing (WAKE). While WAKE is low, START is held high, the amplifier holds OUT1 at VDDI (MPRE) and its START pull-down is off (MWK), so M6 stays off while the bias lines and the start-up comparator's reference come up.
 2. When the window closes, START pulls OUT1 down through a 3 uA sink, and M6 ramps VREF at about 1.6 V/us. MZ's gate is lifted for this ramp, so Cc holds OUT1, and a 1.3 pF capacitor couples the ramp into the tap so that the tap does not lag VA; 1.75 pF on VA matches VA's lag to the tap's. START falls once VA passes the comparator's reference, and the loop takes over.
 3. About 0.7 us after START falls (at tt) the speed-up capacitor is switched out, and the loop's small-signal design is the one in the table.
 
