@@ -83,7 +83,7 @@ Matrim has no logic: the trim code is five static pins. So it has no logic bench
 
 `signoff run signoff/matrim.toml --release` on 4a1fc95 ended `SIGNOFF PASS matrim: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` (10 min 44 s of wall time on 8 cores), and `signoff run signoff/erramp.toml --release` on the same commit ended `SIGNOFF PASS erramp: 6 passed; not applicable: lef, rebuilt, goals`. Every row of both configurations is met on that commit, so it is the release. Three items stay open outside those checks, each in `signoff/pending` with its attempts: the amplifier's input offset on 200 samples (0.569 mV against 0.5 mV, while its 30-sample row passes), and two rows at the crossing of ff, 105 C, 1.98 V with high resistors and capacitors, which is not a project corner: trim_prediction (0.68 mV against 0.5 mV) and wake-up on two of ten samples (4.22 us at worst against 4 us). The earlier attempt, on 8813e2d, ended `SIGNOFF FAIL matrim (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, because wake_peak was open.
 
-CI (`.ci/run` on a fresh clone of 1df99c9 with an empty HOME, on 8 cores) took 10 min 52 s of wall time and 74 min 36 s of CPU time (user and system, from GNU `time`), and exited 0: 212 pytest tests passed, and `signoff/erramp.toml` and `signoff/matrim.toml` both ended SIGNOFF PASS, with the lock check not applicable because a clone has no `../shared/lock` beside it. The CI budget is the wall time, under 15 minutes on 8 cores.
+CI (`.ci/run` on a fresh clone of 28c66c9 with an empty HOME, on 8 cores) took 10 min 59 s of wall time and 75 min 38 s of CPU time (user and system, from GNU `time`), and exited 0: 212 pytest tests passed, and `signoff/erramp.toml` and `signoff/matrim.toml` both ended SIGNOFF PASS, with the lock check not applicable because a clone has no `../shared/lock` beside it. The CI budget is the wall time, under 15 minutes on 8 cores.
 
 ## Model
 
